@@ -1,0 +1,56 @@
+# tilecount build
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/tilecount.toml
+BENCH ?= inject
+CORNER ?= tt_27C_1v20
+
+.PHONY: all netlists sim count block pytest signoff test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist one leaf cell as a .subckt
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath build/netlist) -N $*.spice $< >/dev/null
+	@test -s $@
+
+# one channel bench at one corner: make sim BENCH=hits CORNER=ss_70C_1v08
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the channel's main job: injected hits counted at typical
+count: netlists
+	signoff sim $(CONFIG) inject --corner tt_27C_1v20
+
+# one block bench by hand at typical: make block BENCH=csa_ac
+block: netlists
+	@mkdir -p build/run/$(BENCH)
+	@cp $(SPICEINIT) build/run/$(BENCH)/.spiceinit
+	cd build/run/$(BENCH) && ngspice -b $(abspath benches/blocks/$(BENCH).sp) > run.log 2>&1; \
+	  status=$$?; grep -E ' = ' run.log; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# the whole test: measurement code, then the sign-off of every configuration
+test: pytest netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+* tilecount channel fixture
+* Every supply, bias and code source follows v(vsup), so the decks that ramp the supply ramp them all.
+.param vth_offset=9m
+.param c0=0 c1=0 c2=0 c3=1
+.param vinj_level=0
+.param cinj_nominal=2.992f
+.param electron=1.602177e-19
+.option method=gear reltol=1e-4
+
+* supply with its decoupling
+rsup vsup vdd 0.5
+cdec vdd 0 100p
+
+* reference current, 0.4 V over a kit rppd as a bandgap over rppd would make it
+bbg bandgap 0 v=0.4*min(1, max(v(vsup), 0)/0.9)
+xrref bandgap rsense 0 rppd w=0.5e-6 l=78.06e-6 b=9 m=1
+vrsense rsense 0 0
+firef iref 0 vrsense 1
+ciref iref 0 0.2p
+
+* Krummenacher current sunk by the bench
+bkrum ikrum 0 i=16n*min(1, max(v(vsup), 0)/0.9)
+ckrum ikrum 0 0.2p
+
+* baseline and global threshold, referenced to vdd
+bvref vref_s 0 v=max(v(vsup)-0.6, 0)
+rvref vref_s vref 1k
+cvref vref 0 10p
+bvth vth_s 0 v=max(v(vsup)-0.6+vth_offset, 0)
+rvth vth_s vth 100
+cvth vth 0 10p
+
+* trim code
+bc0 code0_s 0 v={c0}*v(vsup)
+rc0 code0_s code0 100
+bc1 code1_s 0 v={c1}*v(vsup)
+rc1 code1_s code1 100
+bc2 code2_s 0 v={c2}*v(vsup)
+rc2 code2_s code2 100
+bc3 code3_s 0 v={c3}*v(vsup)
+rc3 code3_s code3 100
+
+* injection level
+vvinj vinj_s 0 {vinj_level}
+rvinj vinj_s vinj 1k
+cvinj vinj 0 10p
+rinj inj_s inj 100
+
+* detector
+cdet in 0 250f
+
+* counter's first flip-flop as the load of out, on its own supply
+bff vddff 0 v=v(vsup)
+xcount count count_n out count_n vddff vddff 0 sg13g2_dfrbp_1

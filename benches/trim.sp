@@ -1,0 +1,59 @@
+tilecount trim: injected thresholds at codes 0 and 15 by bisection on vinj, one mismatch sample
+.include ../spice/tilecount.spice
+.include fixture.inc
+xdut vdd 0 iref ikrum vref vth in inj vinj code0 code1 code2 code3 out tilecount
+.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ_mismatch
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2
+.param c3=0
+.param target_e=1500
+.csparam electrons_per_volt={cinj_nominal/electron}
+.csparam target_electrons={target_e}
+
+* supply and one strobe at 0.3 us
+vsup vsup 0 {vdd}
+vinj inj_s 0 pulse(0 {vdd} 0.3u 1n 1n 1u 2u 1)
+
+.save v(out) v(vsup)
+.control
+set num_threads=1
+set electrons = "$&electrons_per_volt"
+set target = "$&target_electrons"
+
+* bisect the injection level at code 0, then at code 15
+foreach code 0 15
+  if $code = 15
+    alterparam c0=1
+    alterparam c1=1
+    alterparam c2=1
+    alterparam c3=1
+  end
+  set low = 0
+  set high = 0.35
+  repeat 11
+    let middle = ($low + $high)/2
+    set level = "$&middle"
+    alterparam vinj_level = $level
+    reset
+    tran 1n 0.9u
+    meas tran top max v(out) from=0.3u to=0.9u
+    let fired = top > v(vsup)[0]/2
+    if fired
+      set high = $level
+    else
+      set low = $level
+    end
+  end
+  let threshold = ($low + $high)/2*$electrons
+  set threshold_$code = "$&threshold"
+end
+
+* code at which the threshold reaches the target, by linear interpolation
+let threshold_code0_e = $threshold_0
+let threshold_code15_e = $threshold_15
+let target_code = 15*($target - threshold_code0_e)/(threshold_code15_e - threshold_code0_e)
+print threshold_code0_e threshold_code15_e target_code
+.endc
+.end

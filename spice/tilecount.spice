@@ -1,0 +1,30 @@
+* tilecount channel
+.subckt tilecount vdd vss iref ikrum vref vth in inj vinj code0 code1 code2 code3 out
+
+* bias
+xbias vdd vss iref ikrum pbias pkrum ibn_csa bias_bank
+
+* amplifier with its feedback capacitor plate tied to the detector node
+xcsa vdd vss in in amp_out ibn_csa csa
+xkrum vdd vss in amp_out vref pkrum krummenacher
+
+* threshold and comparator
+xdac vdd vss vth bl code0 code1 code2 code3 pbias trim_dac
+xcmp vdd vss amp_out bl out pbias comparator
+
+* test charge
+xinj vdd vss inj vinj in inject_switch
+
+* estimated wire loads of csa, krummenacher and inject_switch
+xw_in in vss cparasitic c=6f
+xw_amp amp_out vss cparasitic c=5f
+xw_ibn ibn_csa vss cparasitic c=3f
+
+* estimated wire loads of comparator and trim_dac
+xw_bl bl vss cparasitic c=4f
+xw_out out vss cparasitic c=3f
+
+* estimated wire loads of bias_bank
+xw_pbias pbias vss cparasitic c=12f
+xw_pkrum pkrum vss cparasitic c=8f
+.ends tilecount

@@ -1,0 +1,79 @@
+"""Waveform reading and pulse counting"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or a window that cannot be measured."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: array}, the scale (time) under its own name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text().split("\n") if not line.startswith("#")]
+    names = lines[0].split() if lines else []
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no vector names in the first line")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
+        if len(row) != len(names) or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} names, or not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: the scale is not monotonic")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def rising_edges(time, voltage, level):
+    """Times at which voltage rises through level, interpolated between points."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasureError("time and voltage must be equal arrays of two points or more")
+    below = voltage[:-1] < level
+    above = voltage[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def windows(start, period, count):
+    """count back-to-back windows of length period from start."""
+    if period <= 0 or count < 1:
+        raise MeasureError("a window needs a positive length and a count of one or more")
+    return [(start + k * period, start + (k + 1) * period) for k in range(count)]
+
+
+def count_in_windows(edges, spans, end_of_run):
+    """Number of edges in each (start, stop) span. A span beyond the run cannot be counted."""
+    edges = np.asarray(edges, float)
+    counts = []
+    for start, stop in spans:
+        if stop > end_of_run * (1 + 1e-9):
+            raise MeasureError(f"window {start:g} s to {stop:g} s ends after the run ({end_of_run:g} s)")
+        counts.append(int(np.count_nonzero((edges >= start) & (edges < stop))))
+    return counts
+
+
+def value_at(time, voltage, when):
+    """Linear interpolation of voltage at one time inside the run."""
+    time = np.asarray(time, float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:g} s lies outside the run")
+    return float(np.interp(when, time, voltage))
