@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 
 * count over the hits and the empty windows
-tran 2n 41u
+tran 10n 41u
 wrdata pulses.txt v(out)
 meas tran supply_current avg i(vsup) from=0.9u to=40.9u
 let power_uw = -supply_current*v(vsup)[0]*1e6
