@@ -16,7 +16,7 @@ vinj inj_s 0 0
 * detector: 3500 e- trapezoid for the gain, unit AC current for the noise
 idet in 0 dc 0 ac 1 pulse(0 {small} 1u 1n 1n 9n 10u)
 
-.save v(xdut.amp_out)
+* no .save here, because it leaves .noise with no data
 .control
 set num_threads=1
 

@@ -12,9 +12,9 @@ xdut vdd 0 iref ikrum vref vth in inj vinj code0 code1 code2 code3 out tilecount
 .csparam electrons_per_volt={cinj_nominal/electron}
 .csparam target_electrons={target_e}
 
-* supply and one strobe at 0.3 us
+* supply and one strobe at 50 ns, right after the operating point
 vsup vsup 0 {vdd}
-vinj inj_s 0 pulse(0 {vdd} 0.3u 1n 1n 1u 2u 1)
+vinj inj_s 0 pulse(0 {vdd} 50n 1n 1n 1u 2u 1)
 
 .save v(out) v(vsup)
 .control
@@ -22,7 +22,7 @@ set num_threads=1
 set electrons = "$&electrons_per_volt"
 set target = "$&target_electrons"
 
-* bisect the injection level at code 0, then at code 15
+* bisect the injection level at code 0, then at code 15, over 0 V to 0.2 V (0 e- to 3740 e-)
 foreach code 0 15
   if $code = 15
     alterparam c0=1
@@ -31,15 +31,15 @@ foreach code 0 15
     alterparam c3=1
   end
   set low = 0
-  set high = 0.35
-  repeat 11
+  set high = 0.2
+  repeat 8
     let middle = ($low + $high)/2
     set level = "$&middle"
     alterparam vinj_level = $level
     reset
-    tran 1n 0.9u
-    meas tran top max v(out) from=0.3u to=0.9u
-    let fired = top > v(vsup)[0]/2
+    tran 5n 0.4u
+    meas tran top max v(out) from=50n to=0.4u
+    let fired = top gt v(vsup)[0]/2
     if fired
       set high = $level
     else

@@ -50,3 +50,9 @@ def test_missing_listing_fails(monkeypatch, tmp_path):
 def test_listing_without_total_fails():
     with pytest.raises(MeasureError, match="no onoise_total"):
         noise_parts.total_noise("onoise_total_n.xdut.xcsa.xm1.nsg13_lv_pmos = 1e-4\n")
+
+
+def test_a_path_without_a_dot_is_one_device():
+    devices = {"xdut.xcsa.xmcas": 3e-5, "xdut.xcsa.xmcasn": 4e-5}
+    totals = noise_parts.grouped(devices, {"cascode": ["xdut.xcsa.xmcas"]}, 5e-5)
+    assert totals["cascode"] == pytest.approx(3e-5)

@@ -45,7 +45,8 @@ def total_noise(text):
 
 
 def grouped(devices, groups, total):
-    """Noise of each group in V rms, a group being a list of device-path prefixes.
+    """Noise of each group in V rms. A group lists device paths, and a path that ends in a dot
+    stands for every device under it.
 
     ngspice's per-device totals of the noise summary do not add up to onoise_total (about ten
     times too much power in the runs tried here), so each device keeps its share of the power
@@ -54,7 +55,8 @@ def grouped(devices, groups, total):
     power = sum(value ** 2 for value in devices.values())
     totals = {}
     for name, prefixes in groups.items():
-        members = [value for path, value in devices.items() if any(path.startswith(prefix) for prefix in prefixes)]
+        members = [value for path, value in devices.items()
+                   if any(path == prefix or prefix.endswith(".") and path.startswith(prefix) for prefix in prefixes)]
         if not members:
             raise MeasureError(f"no device of group {name} ({', '.join(prefixes)}) in the noise listing")
         totals[name] = total * math.sqrt(sum(value ** 2 for value in members) / power)
@@ -65,7 +67,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tilecount.noise_parts")
     parser.add_argument("--file", default="noise_parts.txt")
     parser.add_argument("--group", nargs=2, action="append", default=[], metavar=("NAME", "PREFIXES"),
-                        help="a group name and its comma-separated device-path prefixes")
+                        help="a group name and its comma-separated device paths (a path ending in . takes a subtree)")
     args = parser.parse_args(argv)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file
     if not path.is_file():
