@@ -46,9 +46,6 @@ rvinj vinj_s vinj 1k
 cvinj vinj 0 10p
 rinj inj_s inj 100
 
-* detector
-cdet in 0 250f
-
 * counter's first flip-flop as the load of out, on its own supply
 bff vddff 0 v=v(vsup)
 xcount count count_n out count_n vddff vddff 0 sg13g2_dfrbp_1

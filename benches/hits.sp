@@ -1,7 +1,11 @@
 tilecount hits: supply ramp, settling, ten 3500 e- detector hits 2 us apart, ten empty windows
 .include ../spice/tilecount.spice
 .include fixture.inc
+
+* channel and detector
 xdut vdd 0 iref ikrum vref vth in inj vinj code0 code1 code2 code3 out tilecount
+cdet in 0 250f
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

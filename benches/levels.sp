@@ -1,7 +1,11 @@
 tilecount levels: saturation margin (VDS minus VDSAT) of the stacked devices at the operating point
 .include ../spice/tilecount.spice
 .include fixture.inc
+
+* channel and detector
 xdut vdd 0 iref ikrum vref vth in inj vinj code0 code1 code2 code3 out tilecount
+cdet in 0 250f
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

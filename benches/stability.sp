@@ -8,6 +8,7 @@ xkrum vdd 0 in amp_out vref pkrum krummenacher
 xdac vdd 0 vth bl code0 code1 code2 code3 pbias trim_dac
 xcmp vdd 0 amp_out bl out pbias comparator
 xinj vdd 0 inj vinj in inject_switch
+cdet in 0 250f
 xw_in in 0 cparasitic c=6f
 xw_amp amp_out 0 cparasitic c=5f
 xw_ibn ibn_csa 0 cparasitic c=3f

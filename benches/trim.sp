@@ -1,7 +1,11 @@
 tilecount trim: injected thresholds at codes 0 and 15 by bisection on vinj, one mismatch sample
 .include ../spice/tilecount.spice
 .include fixture.inc
+
+* channel and detector
 xdut vdd 0 iref ikrum vref vth in inj vinj code0 code1 code2 code3 out tilecount
+cdet in 0 250f
+
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
