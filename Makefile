@@ -11,11 +11,15 @@ CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all netlists sim count block pytest signoff test clean
+.PHONY: all deps netlists sim count block pytest signoff test clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# Python packages that the measurement scripts import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 # netlist one leaf cell as a .subckt
 build/netlist/%.spice: cells/%.sch
@@ -29,7 +33,7 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the channel's main job: injected hits counted at typical
-count: netlists
+count: deps netlists
 	signoff sim $(CONFIG) inject --corner tt_27C_1v20
 
 # one block bench by hand at typical: make block BENCH=csa_ac
@@ -39,7 +43,7 @@ block: netlists
 	cd build/run/$(BENCH) && ngspice -b $(abspath benches/blocks/$(BENCH).sp) > run.log 2>&1; \
 	  status=$$?; grep -E ' = ' run.log; exit $$status
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -8,8 +8,8 @@
 .option method=gear reltol=1e-4
 
 * supply with its decoupling
-rsup vsup vdd 0.5
-cdec vdd 0 100p
+rsup vsup vdd 10
+cdec vdd 0 10p
 
 * reference current, 0.4 V over a kit rppd as a bandgap over rppd would make it
 bbg bandgap 0 v=0.4*min(1, max(v(vsup), 0)/0.9)
