@@ -1,6 +1,6 @@
 * tilecount channel fixture
 * Every supply, bias and code source follows v(vsup), so the decks that ramp the supply ramp them all.
-.param vth_offset=19m
+.param vth_offset=12m
 .param c0=0 c1=0 c2=0 c3=1
 .param vinj_level=0
 .param cinj_nominal=2.992f

@@ -13,6 +13,9 @@ cdet in 0 250f
 .param vdd=1.2
 .param c3=0
 .param target_e=1500
+* Source stepping finds this operating point in half the time that gmin stepping takes, and the
+* bisection needs one operating point for each step.
+.option gminsteps=-1
 .csparam electrons_per_volt={cinj_nominal/electron}
 .csparam target_electrons={target_e}
 
@@ -27,20 +30,21 @@ set electrons = "$&electrons_per_volt"
 set target = "$&target_electrons"
 
 * bisect the injection level at code 0, then at code 15, over 0 V to 0.2 V (0 e- to 3740 e-)
+* The level is altered on its source, not as a parameter, to spare a reset at each step.
 foreach code 0 15
   if $code = 15
     alterparam c0=1
     alterparam c1=1
     alterparam c2=1
     alterparam c3=1
+    reset
   end
   set low = 0
   set high = 0.2
   repeat 8
     let middle = ($low + $high)/2
     set level = "$&middle"
-    alterparam vinj_level = $level
-    reset
+    alter vvinj dc = $level
     tran 5n 0.4u
     meas tran top max v(out) from=50n to=0.4u
     let fired = top gt v(vsup)[0]/2
