@@ -1,11 +1,11 @@
 * tilecount channel fixture
 * Every supply, bias and code source follows v(vsup), so the decks that ramp the supply ramp them all.
-.param vth_offset=12m
+.param vth_offset=8m
 .param c0=0 c1=0 c2=0 c3=1
 .param vinj_level=0
 .param cinj_nominal=2.992f
 .param electron=1.602177e-19
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gmin=1e-11
 
 * supply with its decoupling
 rsup vsup vdd 10
@@ -47,5 +47,10 @@ cvinj vinj 0 10p
 rinj inj_s inj 100
 
 * counter's first flip-flop as the load of out, on its own supply
-bff vddff 0 v=v(vsup)
-xcount count count_n out count_n vddff vddff 0 sg13g2_dfrbp_1
+* A plain source feeds it because a behavioural one that followed vsup made ngspice stop with
+* "timestep too small" on vdd whenever the flip-flop toggled.
+vff vddff 0 {vdd}
+* The counter stage is sg13g2_dfrbpq_1 with an inverter from Q to D. With sg13g2_dfrbp_1 (Q and QN)
+* ngspice stopped with "timestep too small" on some trim samples as out fell.
+xcount count out count_n vddff vddff 0 sg13g2_dfrbpq_1
+xtoggle count_n count vddff 0 sg13g2_inv_1

@@ -78,18 +78,6 @@ C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=pbias}
 C {lab_pin.sym} 1520 270 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1520 300 0 0 {name=l48 lab=vdd}
 T {gain stage load, 0.5 uA, on only while firing} 1560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M7 l=4u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -570 0 0 {name=l49 lab=hys}
-C {lab_pin.sym} 280 -600 0 0 {name=l50 lab=pbias}
-C {lab_pin.sym} 320 -630 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 320 -600 0 0 {name=l52 lab=vdd}
-T {hysteresis current, about 160 nA} 360 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -870 0 0 {name=l53 lab=b}
-C {lab_pin.sym} 280 -900 0 0 {name=l54 lab=outb}
-C {lab_pin.sym} 320 -930 0 0 {name=l55 lab=hys}
-C {lab_pin.sym} 320 -900 0 0 {name=l56 lab=vdd}
-T {hysteresis switch} 360 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 300 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 330 0 0 {name=l57 lab=outa}
 C {lab_pin.sym} 1880 300 0 0 {name=l58 lab=c}
@@ -107,13 +95,13 @@ C {lab_pin.sym} 2320 330 0 0 {name=l65 lab=outb}
 C {lab_pin.sym} 2280 300 0 0 {name=l66 lab=outa}
 C {lab_pin.sym} 2320 270 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2320 300 0 0 {name=l68 lab=vdd}
-T {feedback inverter, drives M8} 2360 340 0 0 0.2 0.2 {}
+T {inverter, drives the clock driver and the kick} 2360 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 0 {name=l69 lab=outb}
 C {lab_pin.sym} 2280 600 0 0 {name=l70 lab=outa}
 C {lab_pin.sym} 2320 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2320 600 0 0 {name=l72 lab=vss}
-T {feedback inverter, drives M8} 2360 640 0 0 0.2 0.2 {}
+T {inverter, drives the clock driver and the kick} 2360 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 300 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 330 0 0 {name=l73 lab=out}
 C {lab_pin.sym} 2680 300 0 0 {name=l74 lab=outb}
@@ -126,6 +114,10 @@ C {lab_pin.sym} 2680 600 0 0 {name=l78 lab=outb}
 C {lab_pin.sym} 2720 630 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2720 600 0 0 {name=l80 lab=vss}
 T {clock driver, sharp edge into the counter} 2760 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=CH model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -630 0 0 {name=l61 lab=inn}
+C {lab_pin.sym} 300 -570 0 0 {name=l62 lab=outb}
+T {4.1 fF kick: inn rises about 8 mV for about 100 ns after out falls, against a second firing on a noisy return} 340 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -800 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -800 50 0 0 {name=p2 lab=vss}
 C {ipin.sym} -800 100 0 0 {name=p3 lab=inp}

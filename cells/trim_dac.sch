@@ -13,10 +13,10 @@ C {ipin.sym} -600 250 0 0 {name=p6 lab=code1}
 C {ipin.sym} -600 300 0 0 {name=p7 lab=code2}
 C {ipin.sym} -600 350 0 0 {name=p8 lab=code3}
 C {ipin.sym} -600 400 0 0 {name=p9 lab=pbias}
-C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RBL w=0.5e-6 l=19.08e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RBL w=0.5e-6 l=27.0e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -300 -30 0 0 {name=l1 lab=bl}
 C {lab_pin.sym} -300 30 0 0 {name=l2 lab=vth}
-T {R_BL 40k, 3 bends} -260 -20 0 0 0.2 0.2 {}
+T {R_BL 56k, LSB 1.4 mV for the mismatch spread, 3 bends} -260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MU1 l=44u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=tap0}
 C {lab_pin.sym} -20 -100 0 0 {name=l4 lab=pbias}

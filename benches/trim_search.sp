@@ -1,4 +1,5 @@
-tilecount trim: injected thresholds at codes 0 and 15 by bisection on vinj, one mismatch sample
+* tilecount trim search: injected thresholds at codes 0 and 15 by bisection on vinj
+* Included by tilecount/trim_search.py after the corner's models and the cells.
 .include ../spice/tilecount.spice
 .include fixture.inc
 
@@ -6,16 +7,8 @@ tilecount trim: injected thresholds at codes 0 and 15 by bisection on vinj, one 
 xdut vdd 0 iref ikrum vref vth in inj vinj code0 code1 code2 code3 out tilecount
 cdet in 0 250f
 
-.lib cornerMOSlv.lib mos_tt_mismatch
-.lib cornerRES.lib res_typ_mismatch
-.lib cornerCAP.lib cap_typ_mismatch
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2
 .param c3=0
 .param target_e=1500
-* Source stepping finds this operating point in half the time that gmin stepping takes, and the
-* bisection needs one operating point for each step.
-.option gminsteps=-1
 .csparam electrons_per_volt={cinj_nominal/electron}
 .csparam target_electrons={target_e}
 
@@ -23,7 +16,7 @@ cdet in 0 250f
 vsup vsup 0 {vdd}
 vinj inj_s 0 pulse(0 {vdd} 50n 1n 1n 1u 2u 1)
 
-.save v(out) v(vsup)
+.save v(out) v(vsup) v(xdut.amp_out)
 .control
 set num_threads=1
 set electrons = "$&electrons_per_volt"
@@ -46,13 +39,27 @@ foreach code 0 15
     set level = "$&middle"
     alter vvinj dc = $level
     tran 5n 0.4u
+
+    * rerun a transient that stopped early with 1 ns steps, once
+    let last = time[length(time)-1]
+    if last lt 0.399u
+      echo "retry: code $code level $level stopped early, rerun with 1 ns steps"
+      tran 1n 0.4u
+      let last = time[length(time)-1]
+    end
+    if last lt 0.399u
+      echo "step_failed: code $code level $level"
+    end
+
     meas tran top max v(out) from=50n to=0.4u
+    meas tran baseline avg v(xdut.amp_out) from=10n to=45n
     let fired = top gt v(vsup)[0]/2
     if fired
       set high = $level
     else
       set low = $level
     end
+    echo "step: code $code level $level fired $&fired baseline $&baseline"
   end
   let threshold = ($low + $high)/2*$electrons
   set threshold_$code = "$&threshold"
@@ -64,4 +71,3 @@ let threshold_code15_e = $threshold_15
 let target_code = 15*($target - threshold_code0_e)/(threshold_code15_e - threshold_code0_e)
 print threshold_code0_e threshold_code15_e target_code
 .endc
-.end
