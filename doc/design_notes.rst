@@ -70,7 +70,32 @@ Comparator stuck high at code 0
    With vth 9 mV above vref, the falling trip point (rising trip point minus 5 mV of hysteresis,
    with a systematic offset of -5.35 mV) lay below the amplifier baseline at code 0. The
    comparator then had two stable states at the operating point, which failed to converge in the
-   trim bench. vth was raised to 19 mV above vref.
+   trim bench. vth was first raised to 19 mV above vref, which left the 1500 e- target below
+   code 0 (trim bench, typical, two samples).
+
+Slow comparator gave a dynamic threshold
+   The first comparator needed 159 mV ns to 247 mV ns of overdrive against a budget of 50, so an
+   injected 1500 e- hit needed several mV above the static trip point, and the extra followed the
+   pulse shape. A resistor-loaded PMOS preamplifier (gain about 7, 4 ns) ahead of a small second
+   pair and a gain stage that conducts only while firing gives 40 mV ns at 10 ns and a delay of
+   7.7 ns at 10 mV. Its systematic offset is -0.4 mV and moves less than 0.3 mV over three corners
+   (comparator_step). It draws 4.9 uA idle. Its mismatch offset is 1.31 mV rms over 20 kit draws,
+   above the 1.2 mV budget.
+
+Static hysteresis left no room for the trim
+   With 5 mV of static hysteresis, the release point lies 5 mV below the trip point. At code 0 it
+   must stay above the amplifier baseline for every pixel, which pushes vth up, and the 1500 e-
+   target then falls near code 0 (trim bench at typical: one sample of 20 stuck high at code 0
+   with vth 10 mV above vref). The static hysteresis was replaced by an AC-coupled kick, a
+   4.1 fF cap_cmim from outb to inn. When out falls, inn (bl) rises by about 8 mV and decays with
+   the 56 kOhm and 0.56 pF on bl, so the threshold is raised for about 100 ns after each pulse.
+   The release point equals the trip point at DC. vth is 8 mV above vref.
+
+Untrimmed spread larger than budgeted
+   The target code spread with 1.74 codes rms at typical (trim bench, 20 samples), about 2.4 mV
+   of threshold against the 1.7 mV of the plan, so 15 steps of 1.0 mV could not cover 3 sigma.
+   R_BL was raised from 40 kOhm to 56 kOhm, an LSB of 1.4 mV. The trimmed dispersion grows with
+   the LSB (about 29 e- from quantisation alone at 14 uV/e-).
 
 Bias, DAC and injection
 -----------------------
@@ -90,6 +115,24 @@ Slow bias start-up
 
 Benches
 -------
+
+Time-step failures with the kit flip-flop
+   ngspice stopped with "timestep too small" on vdd as out switched in some runs, more often in
+   the trim bench, whose transients start from a fresh operating point at each step. Three
+   changes made it rare: the flip-flop supply is a plain source rather than a behavioural one
+   that followed vsup, the counter stage is sg13g2_dfrbpq_1 with an inverter from Q to D, and
+   gmin is 1e-11. The trim search reruns a transient that still stops early with 1 ns steps, and
+   the run fails if that rerun stops too.
+
+Wrong operating points in the trim search
+   With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below
+   its baseline, and the next injection then did not fire. Gmin stepping is back, and the search
+   fails when amp_out before the strobe spreads by more than 1 mV over its 16 steps.
+
+Trim bench too slow
+   Eleven bisection steps with a reset after each took 70 s to 80 s a sample. The level is now
+   altered on its source (no reset), the bracket is 0 V to 0.2 V in 8 steps (15 e-), and the
+   strobe comes 50 ns after the operating point, about 25 s a sample at typical.
 
 Noise listing
    ngspice gives per-device noise totals only when the noise analysis has a points-per-summary
