@@ -5,7 +5,7 @@
 .param vinj_level=0
 .param cinj_nominal=2.992f
 .param electron=1.602177e-19
-.option method=gear reltol=1e-4 gmin=1e-11
+.option method=gear reltol=1e-4 gmin=1e-11 itl1=500
 
 * supply with its decoupling
 rsup vsup vdd 10

@@ -37,7 +37,7 @@ def test_unfinished_search_fails():
 
 def test_step_that_failed_twice_fails():
     text = read("trim_ok.log") + "step_failed: code 15 level 0.1\n"
-    with pytest.raises(MeasureError, match="twice"):
+    with pytest.raises(MeasureError, match="after its retries"):
         judge(text)
 
 

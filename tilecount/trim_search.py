@@ -1,4 +1,9 @@
-"""Runs the trim search of benches/trim_search.sp on one corner and mismatch sample"""
+"""Runs the trim search of benches/trim_search.sp on one corner and mismatch sample
+
+The operating point is found once (benches/trim_op.ctl), checked, and given to the bisection
+(benches/trim_bisect.ctl) as a nodeset, because the Krummenacher loop lets gmin stepping settle on
+false points when every step starts from nothing.
+"""
 
 import os
 import re
@@ -9,27 +14,31 @@ from pathlib import Path
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "trim_search.sp"
+BENCHES = ROOT / "benches"
+DECK = BENCHES / "trim_search.sp"
+OFFSET_LIMIT_MV = 10
 STEPS = 16
 BASELINE_SPREAD = 1e-3
 FIGURES = ("threshold_code0_e", "threshold_code15_e", "target_code")
 
-# What a transient that stops early leaves in the log. Such a step is rerun by the deck itself.
-STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|measure\s+top\b.*out of interval|meas tran top .* failed!", re.I)
+# What a failed transient or operating point leaves in the log. The deck reruns such a step itself.
+STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|Transient op failed|operating point could not be simulated|"
+                     r"gmin stepping failed|source stepping failed|Transient solution failed|"
+                     r"measure\s+(top|baseline|reference)\b.*out of interval|meas tran (top|baseline|reference) .* failed!", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error", re.I)
 
 
 def judge(log):
     """Figures of a finished search, or MeasureError for a log that shows a failure.
 
-    A time-step failure passes only where the deck announced a rerun of that step, and every
-    step must have finished.
+    A failed transient or operating point passes only where the deck announced a rerun of that
+    step, and every step must have finished.
     """
     lines = log.split("\n")
     retries = sum(line.startswith("retry:") for line in lines)
     failed = [line for line in lines if line.startswith("step_failed:")]
     if failed:
-        raise MeasureError(f"a transient stopped early twice ({failed[0]})")
+        raise MeasureError(f"a step failed after its retries ({failed[0]})")
     stopped = [line for line in lines if STOPPED.search(line)]
     others = [line for line in lines if ERROR.search(line) and not STOPPED.search(line)]
     if others:
@@ -58,20 +67,56 @@ def judge(log):
     return found, retries
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    top = folder / "trim_search.cir"
-    top.write_text("* trim search\n"
+def nodeset(listing):
+    """.nodeset lines from ngspice's 'print all' of an operating point."""
+    lines = []
+    for line in listing.split("\n"):
+        match = re.match(r"^([\w.]+) = (\S+)$", line.strip())
+        if match and match[1] != "offset_mv":
+            lines.append(f".nodeset v({match[1]})={float(match[2]):.9g}")
+    if not lines:
+        raise MeasureError("the operating point listing has no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def offset(log):
+    """The last amp_out - vref of the operating-point run, in mV."""
+    found = re.findall(r"(?m)^offset_mv = (\S+)$", log)
+    if not found:
+        raise MeasureError("the operating-point run printed no offset_mv")
+    return float(found[-1])
+
+
+def simulate(folder, name, extra, control):
+    """Run the circuit with extra cards and a control section; the log's text."""
+    top = folder / f"{name}.cir"
+    top.write_text(f"* trim search {name}\n"
                    f".include {os.environ['SIGNOFF_HEADER']}\n"
                    f".include {os.environ['SIGNOFF_NETLIST']}\n"
                    f".include {DECK}\n"
-                   ".end\n")
-    print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
+                   f"{extra}{control.read_text()}.end\n")
     done = subprocess.run(["ngspice", "-b", str(top)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / "trim_search.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/trim_search.log")
+        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
+    return log
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
+
+    # find and check the operating point
+    log = simulate(folder, "operating_point", "", BENCHES / "trim_op.ctl")
+    baseline = offset(log)
+    print(f"amp_out - vref at the operating point: {baseline:.3f} mV")
+    if abs(baseline) > OFFSET_LIMIT_MV:
+        raise MeasureError(f"no true operating point: amp_out lies {baseline:.1f} mV from vref")
+    cards = nodeset((folder / "operating_point.txt").read_text())
+
+    # bisect from that operating point
+    log = simulate(folder, "bisection", cards, BENCHES / "trim_bisect.ctl")
     found, retries = judge(log)
     print(f"retried steps: {retries}")
     for name, value in found.items():
