@@ -11,7 +11,7 @@ CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all deps netlists sim count block pytest signoff test clean
+.PHONY: all deps netlists sim count block crossed pytest signoff test clean
 
 all: netlists
 
@@ -42,6 +42,14 @@ block: netlists
 	@cp $(SPICEINIT) build/run/$(BENCH)/.spiceinit
 	cd build/run/$(BENCH) && ngspice -b $(abspath benches/blocks/$(BENCH).sp) > run.log 2>&1; \
 	  status=$$?; grep -E ' = ' run.log; exit $$status
+
+# the fast and hot crossing (ff, bcs, 1.32 V, 70 C), outside CI; logs in build/crossed
+crossed: deps netlists
+	@mkdir -p build/crossed
+	for bench in levels hits recovery; do \
+	  signoff sim $(CONFIG) $$bench --corner ff_m20C_1v32 --at temp=70 | tee build/crossed/$$bench.txt; \
+	done
+	signoff sim $(CONFIG) trim --corner ff_m20C_1v32 --at temp=70 --samples 20 | tee build/crossed/trim.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 
 import pytest
 
+from tilecount import trim_search
 from tilecount.trim_search import judge
 from tilecount.waves import MeasureError
 
@@ -57,3 +58,26 @@ def test_moving_baseline_fails():
 def test_missing_figure_fails():
     with pytest.raises(MeasureError, match="no target_code"):
         judge(read("trim_ok.log").replace("target_code = 6.5e+00", ""))
+
+
+def test_nodeset_takes_node_voltages_only():
+    listing = "offset_mv = 0.4\nvdd = 1.2\nxdut.amp_out = 6.0066e-01\nvsup#branch = -1.2e-05\n"
+    cards = trim_search.nodeset(listing)
+    assert cards == ".nodeset v(vdd)=1.2\n.nodeset v(xdut.amp_out)=0.60066\n"
+
+
+def test_empty_operating_point_fails():
+    with pytest.raises(MeasureError, match="no node voltages"):
+        trim_search.nodeset("offset_mv = 0.4\n")
+
+
+def test_offset_takes_the_last_run():
+    assert trim_search.offset("offset_mv = -1.5e+02\nretry\noffset_mv = 4.4e-01\n") == pytest.approx(0.44)
+    with pytest.raises(MeasureError, match="no offset_mv"):
+        trim_search.offset("op failed\n")
+
+
+def test_gmin_stepping_warning_alone_passes():
+    text = read("trim_ok.log").replace("step: code 0 level 0.10", "Warning: Dynamic gmin stepping failed\nstep: code 0 level 0.10")
+    found, retries = judge(text)
+    assert retries == 0

@@ -23,7 +23,7 @@ FIGURES = ("threshold_code0_e", "threshold_code15_e", "target_code")
 
 # What a failed transient or operating point leaves in the log. The deck reruns such a step itself.
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|Transient op failed|operating point could not be simulated|"
-                     r"gmin stepping failed|source stepping failed|Transient solution failed|"
+                     r"Transient solution failed|"
                      r"measure\s+(top|baseline|reference)\b.*out of interval|meas tran (top|baseline|reference) .* failed!", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error", re.I)
 
