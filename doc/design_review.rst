@@ -52,7 +52,9 @@ reading of the plan.
      - costs margin
      - Long narrow Krummenacher pair, comparator pair in weak inversion, a level table per
        extreme corner.
-     - levels bench (saturation margin of every stacked device) at the four corners
+     - levels bench (saturation margin of every stacked device) at the four corners, stretch row
+       headroom (50 mV) of signoff/tilecount.toml; least margin 16 mV to 34 mV, so the row is
+       missed and listed
    * - R6
      - Keeping the last code that fires leaves a pixel half an LSB low on average.
      - cosmetic
@@ -81,14 +83,17 @@ reading of the plan.
        return through the threshold (0.16 mV/ns) can fire it again just after out falls, so one
        hit counts twice. Devices are silent in transient, so no counting row shows it.
      - can break one count per hit
-     - Internal hysteresis in the comparator's first stage.
-     - comparator block bench (trip points, hysteresis); a counting run with a transient noise
-       source matched to .noise is listed in signoff/pending until it exists
+     - An AC-coupled kick (4.1 fF from outb to inn) raises the threshold by about 8 mV for about
+       100 ns after out falls. A static hysteresis was tried first and dropped, because its
+       release point fell below the baseline at code 0.
+     - noisy bench (rows noisy_hits_once and noisy_empty of signoff/tilecount.toml): hits with a
+       seeded noise source scaled to the .noise result, at the four corners
    * - R11
      - The crossing of fast process and 70 C is not among the locked corners. There the
        Krummenacher source device is left with about 0.10 V of VSD, and a larger shift puts it
        in triode, which moves the baseline by several trim steps.
      - costs margin
-     - Headroom computed at ff, 70 C and 1.32 V as well, and hits, recovery and trim run there
-       outside CI.
-     - listed in signoff/pending until the crossed corners are run
+     - Not fixed yet. The levels bench at ff, 1.32 V, 70 C finds that device 106 mV into triode
+       (VSD below VDSAT), so the case holds for the present circuit.
+     - `make crossed` (levels, hits, recovery and trim at ff, 1.32 V, 70 C, outside CI); listed in
+       signoff/pending
