@@ -42,6 +42,15 @@ ENC of 190 e-
    plan's 150 e- is not reached, because the Krummenacher devices give about 109 e- (70 e- to
    90 e- budgeted).
 
+No headroom at ff, 1.32 V, 70 C (open)
+   This crossing of the specification's ranges is not a locked corner. There the input device
+   needs only about 0.30 V of VSG, so `in` sits high and the Krummenacher source device is 106 mV
+   into triode (make crossed, levels). amp_out then rests 38 mV above vref, above bl at code 8,
+   so the comparator stays high: the hits run fails its settle check, recovery counts no pulse,
+   and no trim sample finds a true operating point. Sizing alone does not fix it, because a larger
+   VSG on the pair takes the same from the Krummenacher tail, which has 76 mV of margin at ss,
+   -20 C. It stays open.
+
 Undershoot of 7 mV after a 27800 e- hit
    The filter capacitor of the Krummenacher mirror is discharged through a mirror in weak
    inversion. The plan's 3 mV needs about 3 pF or a mirror with lower gm/I. Not fixed: the
