@@ -102,18 +102,18 @@ C {lab_pin.sym} 2280 600 0 0 {name=l70 lab=outa}
 C {lab_pin.sym} 2320 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2320 600 0 0 {name=l72 lab=vss}
 T {inverter, drives the clock driver and the kick} 2360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 300 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 300 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 330 0 0 {name=l73 lab=out}
 C {lab_pin.sym} 2680 300 0 0 {name=l74 lab=outb}
 C {lab_pin.sym} 2720 270 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 2720 300 0 0 {name=l76 lab=vdd}
-T {clock driver, sharp edge into the counter} 2760 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 600 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock driver for about 5 fF of clock pin and wire, edge near 0.1 ns} 2760 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 600 0 0 {name=M14 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 570 0 0 {name=l77 lab=out}
 C {lab_pin.sym} 2680 600 0 0 {name=l78 lab=outb}
 C {lab_pin.sym} 2720 630 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2720 600 0 0 {name=l80 lab=vss}
-T {clock driver, sharp edge into the counter} 2760 640 0 0 0.2 0.2 {}
+T {clock driver for about 5 fF of clock pin and wire, edge near 0.1 ns} 2760 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=CH model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -630 0 0 {name=l61 lab=inn}
 C {lab_pin.sym} 300 -570 0 0 {name=l62 lab=outb}

@@ -130,8 +130,10 @@ Time-step failures with the kit flip-flop
    the trim bench, whose transients start from a fresh operating point at each step. Three
    changes made it rare: the flip-flop supply is a plain source rather than a behavioural one
    that followed vsup, the counter stage is sg13g2_dfrbpq_1 with an inverter from Q to D, and
-   gmin is 1e-11. The trim search reruns a transient that still stops early with 1 ns steps, and
-   the run fails if that rerun stops too.
+   gmin is 1e-11. The clock driver on out was cut from 2u/1u to 0.5u/0.25u, which cleared a
+   stop on the first hit of the hits bench at ss, -20 C with 20 ns steps. The trim search reruns
+   a transient that still stops early with 1 ns steps, and the run fails if that rerun stops too.
+   The hits bench keeps 5 ns steps: with 20 ns it still stopped during the supply ramp at ff.
 
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below
