@@ -3,9 +3,10 @@
 tilecount is the hit-counting channel of one pixel of an ion-beam monitor chip on IHP SG13G2,
 built from sg13_lv devices for 1.08 V to 1.32 V and -20 C to 70 C. A charge-sensitive amplifier
 integrates the detector charge on a 10 fF cap_cmim and returns to its baseline at a constant
-current through a Krummenacher feedback. A two-stage comparator with hysteresis compares the
-amplifier output with a per-pixel baseline and gives one pulse per hit to the pixel's counter,
-which lies outside this IP. A 4-bit binary-weighted current DAC lifts that baseline through an
+current through a Krummenacher feedback. A two-stage comparator compares the amplifier output
+with a per-pixel baseline and gives one pulse per hit to the pixel's counter, which lies outside
+this IP. After each pulse it raises its own threshold for about 100 ns, so a noisy return through
+the threshold does not count twice. A 4-bit binary-weighted current DAC lifts that baseline through an
 rppd resistor, so each pixel's threshold can be trimmed. Test charge is injected through a 3 fF
 cap_cmim.
 
@@ -24,7 +25,7 @@ at every capacitor corner.
       |     |                        |                |              |
  Cdet |     +--[ krummenacher ]------+        bl -----[-             ]
  250f |          vref, pkrum                   |
-      |                                  [ trim_dac ] code0..3, vth, R_BL 40 kOhm
+      |                                  [ trim_dac ] code0..3, vth, R_BL 56 kOhm
  Cinj +--[ inject_switch ] inj, vinj
  3 fF
         [ bias_bank ] iref 1 uA, ikrum 16 nA -> pbias, pkrum, ibn_csa
@@ -35,8 +36,8 @@ at every capacitor corner.
 | bias_bank | PMOS diodes for iref and ikrum with RC-filtered gate lines, 1 uA mirror output for the csa |
 | csa | PMOS input device, PMOS cascode, self-cascode NMOS load, Cf |
 | krummenacher | PMOS pair on a 16 nA tail, NMOS mirror with a 1 pF filter capacitor |
-| comparator | PMOS input pair, NMOS mirror, second stage, switched hysteresis current, output buffer |
-| trim_dac | fifteen 25 nA PMOS units steered to bl or dumped, R_BL of 40 kOhm rppd |
+| comparator | resistor-loaded PMOS preamplifier, second pair with NMOS mirror, gain stage, output buffer, AC-coupled kick on inn after each pulse |
+| trim_dac | fifteen 25 nA PMOS units steered to bl or dumped, R_BL of 56 kOhm rppd (LSB 1.4 mV) |
 | inject_switch | Cinj driven between vinj and vss by NMOS switches with break-before-make |
 
 The leaf cells are xschem schematics in cells/. The channel is the SPICE netlist
@@ -51,13 +52,56 @@ inter-block net, grouped by block.
 | iref | input | 1 uA sunk by the bench, made as 0.4 V over a kit rppd resistor |
 | ikrum | input | 16 nA Krummenacher tail current sunk by the bench |
 | vref | input | amplifier baseline, vdd - 0.6 V |
-| vth | input | global threshold, 19 mV above vref at every corner |
+| vth | input | global threshold, 8 mV above vref at every corner |
 | in | inout | detector node (250 fF and the detector current) |
 | inj, vinj | input | injection strobe (logic) and level (0 V to 0.35 V) |
 | code0 to code3 | input | trim code, logic levels |
 | out | output | one pulse per hit, clock of the counter's first flip-flop |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 91698fc, which
+took 8 minutes on 8 cores and ended in `SIGNOFF OPEN`. All blocks are simulated as schematics
+with estimated wire loads; no layout exists yet. Mismatch rows take 20 fixed-seed samples at each
+corner.
+
+| Row | Limit | tt 27 C 1.20 V | ss 70 C 1.08 V | ss -20 C 1.08 V | ff -20 C 1.32 V | Status |
+|---|---|---|---|---|---|---|
+| injected 3500 e- hits counted once (inject) | 10 of 10 | 10 | | | | met, schematic |
+| pulses in empty windows after injected hits | 0 | 0 | | | | met, schematic |
+| detector hits counted once (hits) | 10 of 10 | 10 | 10 | 10 | 10 | met, schematic |
+| pulses in empty windows (hits) | 0 | 0 | 0 | 0 | 0 | met, schematic |
+| pulses from a 27800 e- hit (recovery) | 1 | 1 | 1 | 1 | 1 | met, schematic |
+| own pulse of a 3500 e- hit 1 us later | 1 | 1 | 1 | 1 | 1 | met, schematic |
+| ENC, estimate from .noise (e- rms) | at most 250 | 179 | 195 | 171 | 164 | met, schematic |
+| ENC, stretch (e- rms) | at most 150 | 179 | 195 | 171 | 164 | missed, schematic |
+| phase margin of the amplifier loop (deg) | at least 60 | 75.5 | 80.3 | 76.5 | 68.8 | met, schematic |
+| target code, mean - 3 sigma to mean + 3 sigma | 0 to 15 | 2.7 to 13.2 | 2.6 to 13.6 | 2.1 to 12.4 | 2.8 to 12.7 | met, schematic |
+| supply power (uW) | at most 40 | 16.8 | | | | met, schematic |
+| model against transistors, codes 0 and 15 | at most 10% | | | | | not built |
+| dispersion after trim, stretch and untrimmed | 60 e- (35 e-) | | | | | not built |
+| search against brute-force sweep | at most 1 LSB | | | | | not built |
+| logic bench, reset test, flow slack and routing | | | | | | not built |
+
+Project rows of signoff/tilecount.toml, from the same run:
+
+| Row | Limit | tt 27 C 1.20 V | ss 70 C 1.08 V | ss -20 C 1.08 V | ff -20 C 1.32 V | Status |
+|---|---|---|---|---|---|---|
+| hits counted once with transient noise matched to .noise | 10 of 10 | 10 | 10 | 10 | 10 | met, schematic |
+| pulses in empty windows with that noise | 0 | 0 | 0 | 0 | 0 | met, schematic |
+| least saturation margin of the stacked devices (mV) | at least 50 | 33.8 | 24.7 | 18.1 | 15.9 | missed (stretch) |
+
+Other figures of the same run:
+
+| Figure | tt 27 C 1.20 V | ss 70 C 1.08 V | ss -20 C 1.08 V | ff -20 C 1.32 V |
+|---|---|---|---|---|
+| peak charge gain of a 3500 e- hit (uV/e-, noise bench) | 11.7 | 10.7 | 10.6 | 12.8 |
+| mean target code (trim bench) | 7.9 | 8.1 | 7.3 | 7.7 |
+| untrimmed threshold spread at code 0 (e- rms, trim bench) | 202 | 208 | 203 | 199 |
+
+At the crossing of ff, 1.32 V and 70 C, which is not a locked corner, the channel does not work
+yet: the Krummenacher source device runs into triode and amp_out rests 38 mV above vref
+(`make crossed`). This is listed in signoff/pending.
 
 ## Getting started
 
@@ -83,6 +127,7 @@ The test command is `make test`. It runs the measurement tests with pytest and t
 | `make sim BENCH=hits CORNER=ss_70C_1v08` | one channel bench at one corner |
 | `make block BENCH=amp_pulse` | one block bench from benches/blocks at typical |
 | `make signoff` | the whole sign-off of signoff/tilecount.toml |
+| `make crossed` | levels, hits, recovery and trim at ff, 1.32 V, 70 C (outside CI) |
 
 ## Benches
 
@@ -99,7 +144,7 @@ rising edges of out through vdd/2.
 | recovery | 27800 e- detector hit, then 3500 e- 1 us later |
 | noise | .noise at amp_out from 100 Hz to 10 GHz over the peak gain of a 3500 e- hit, with the main contributions |
 | stability | loop gain broken at the csa input gate by Middlebrook's double injection |
-| trim | one mismatch sample: injected thresholds at codes 0 and 15 by bisection, code that reaches 1500 e- |
+| trim | one mismatch sample: injected thresholds at codes 0 and 15 by bisection (a command, tilecount/trim_search.py), code that reaches 1500 e- |
 | levels | saturation margin of the stacked devices of csa, krummenacher and comparator |
 | noisy | ten 3500 e- hits with a seeded transient noise source scaled to the .noise result |
 
