@@ -4,10 +4,9 @@ import argparse
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
-from .waves import MeasureError
+from .waves import MeasureError, run
 
 LINE = re.compile(r"^onoise_total_n\.(\S+)\.([^.=]+?) = (\S+)$")
 
@@ -81,8 +80,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -2,10 +2,9 @@
 
 import argparse
 import os
-import sys
 from pathlib import Path
 
-from .waves import MeasureError, count_in_windows, read_wrdata, rising_edges, value_at, windows
+from .waves import MeasureError, count_in_windows, read_wrdata, rising_edges, run, value_at, windows
 
 
 def column(waves, net):
@@ -67,8 +66,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -8,10 +8,9 @@ false points when every step starts from nothing.
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-from .waves import MeasureError
+from .waves import MeasureError, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -124,8 +123,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"trim search failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "trim search failed")

@@ -1,6 +1,7 @@
 """Waveform reading and pulse counting"""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -77,3 +78,12 @@ def value_at(time, voltage, when):
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"{when:g} s lies outside the run")
     return float(np.interp(when, time, voltage))
+
+
+def run(main, label="error"):
+    """Run a script's main, turning a measurement failure into a message and exit code 1."""
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)
