@@ -1,5 +1,6 @@
 * tilecount channel fixture
-* Every supply, bias and code source follows v(vsup), so the decks that ramp the supply ramp them all.
+* Every bias and code source follows v(vsup), so the decks that ramp the supply ramp them all. The
+* counter's flip-flop alone sits on a fixed supply.
 .param vth_offset=8m
 .param c0=0 c1=0 c2=0 c3=1
 .param vinj_level=0
