@@ -99,6 +99,12 @@ Other figures of the same run:
 | mean target code (trim bench) | 7.9 | 8.1 | 7.3 | 7.7 |
 | untrimmed threshold spread at code 0 (e- rms, trim bench) | 202 | 208 | 203 | 199 |
 
+Run times in that CI run, with every core busy: a trim sample took 35 s on average and 47 s at
+most (25 s to 30 s when it runs alone), hits up to 82 s, noisy up to 96 s, and every other bench
+under 40 s. The plan's budget of 30 s for a trim sample and 60 s for any other bench is therefore
+missed under full load, and noisy misses it even alone (about 62 s at typical). This is listed in
+signoff/pending.
+
 At the crossing of ff, 1.32 V and 70 C, which is not a locked corner, the channel does not work
 yet: the Krummenacher source device runs into triode and amp_out rests 38 mV above vref
 (`make crossed`). This is listed in signoff/pending.
