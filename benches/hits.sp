@@ -18,13 +18,13 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 vinj inj_s 0 0
 idet in 0 pulse(0 {small} 60u 1n 1n 9n 2u 10)
 
-.save v(out) v(xdut.amp_out) v(vref) i(vsup) v(vsup)
+.save v(out) v(xdut.xcore.amp_out) v(vref) i(vsup) v(vsup)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5n 100u uic
-let amp_out = v(xdut.amp_out)
+let amp_out = v(xdut.xcore.amp_out)
 wrdata pulses.txt v(out) amp_out v(vref)
 
 * supply power over the counting run

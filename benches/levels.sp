@@ -23,21 +23,21 @@ op
 * csa stack
 * The bottom devices of the self-cascode load and mirror run in triode by design, so they are
 * printed but left out of the least margin.
-let csa_input_mv = @n.xdut.xcsa.xmin.nsg13_lv_pmos[vsat]*1e3
-let csa_cascode_mv = @n.xdut.xcsa.xmcas.nsg13_lv_pmos[vsat]*1e3
-let csa_load_top_mv = @n.xdut.xcsa.xmloadt.nsg13_lv_nmos[vsat]*1e3
-let csa_load_mv = @n.xdut.xcsa.xmload.nsg13_lv_nmos[vsat]*1e3
+let csa_input_mv = @n.xdut.xcore.xcsa.xmin.nsg13_lv_pmos[vsat]*1e3
+let csa_cascode_mv = @n.xdut.xcore.xcsa.xmcas.nsg13_lv_pmos[vsat]*1e3
+let csa_load_top_mv = @n.xdut.xcore.xcsa.xmloadt.nsg13_lv_nmos[vsat]*1e3
+let csa_load_mv = @n.xdut.xcore.xcsa.xmload.nsg13_lv_nmos[vsat]*1e3
 
 * krummenacher stack
-let krum_tail_mv = @n.xdut.xkrum.xmtail.nsg13_lv_pmos[vsat]*1e3
-let krum_source_mv = @n.xdut.xkrum.xmref.nsg13_lv_pmos[vsat]*1e3
-let krum_pair_mv = @n.xdut.xkrum.xmout.nsg13_lv_pmos[vsat]*1e3
-let krum_mirror_top_mv = @n.xdut.xkrum.xmmirt.nsg13_lv_nmos[vsat]*1e3
-let krum_mirror_mv = @n.xdut.xkrum.xmmir3.nsg13_lv_nmos[vsat]*1e3
+let krum_tail_mv = @n.xdut.xcore.xkrum.xmtail.nsg13_lv_pmos[vsat]*1e3
+let krum_source_mv = @n.xdut.xcore.xkrum.xmref.nsg13_lv_pmos[vsat]*1e3
+let krum_pair_mv = @n.xdut.xcore.xkrum.xmout.nsg13_lv_pmos[vsat]*1e3
+let krum_mirror_top_mv = @n.xdut.xcore.xkrum.xmmirt.nsg13_lv_nmos[vsat]*1e3
+let krum_mirror_mv = @n.xdut.xcore.xkrum.xmmir3.nsg13_lv_nmos[vsat]*1e3
 
 * comparator stack
-let cmp_tail_mv = @n.xdut.xcmp.xmt.nsg13_lv_pmos[vsat]*1e3
-let cmp_pair_mv = @n.xdut.xcmp.xm1.nsg13_lv_pmos[vsat]*1e3
+let cmp_tail_mv = @n.xdut.xcore.xcmp.xmt.nsg13_lv_pmos[vsat]*1e3
+let cmp_pair_mv = @n.xdut.xcore.xcmp.xm1.nsg13_lv_pmos[vsat]*1e3
 
 print csa_input_mv csa_cascode_mv csa_load_top_mv csa_load_mv
 print krum_tail_mv krum_source_mv krum_pair_mv krum_mirror_top_mv krum_mirror_mv

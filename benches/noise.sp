@@ -26,15 +26,15 @@ set num_threads=1
 
 * peak charge gain of a 3500 e- hit
 tran 0.2n 2u
-meas tran baseline avg v(xdut.amp_out) from=0.5u to=0.99u
-meas tran top max v(xdut.amp_out) from=1u to=1.9u
+meas tran baseline avg v(xdut.xcore.amp_out) from=0.5u to=0.99u
+meas tran top max v(xdut.xcore.amp_out) from=1u to=1.9u
 let gain_uv_per_e = (top - baseline)/3500*1e6
 print gain_uv_per_e
 set gain = "$&gain_uv_per_e"
 
 * output noise from 100 Hz to 10 GHz
 * The last argument asks for the per-device totals in noise2 without printing a summary at each point.
-noise v(xdut.amp_out) idet dec 20 100 10g 100000
+noise v(xdut.xcore.amp_out) idet dec 20 100 10g 100000
 setplot noise2
 let noise_uv = onoise_total*1e6
 let enc_e = noise_uv/$gain

@@ -32,15 +32,15 @@ set wr_singlescale
 set wr_vecnames
 
 * integrated output noise of the circuit
-noise v(xdut.amp_out) idet dec 10 100 10g
+noise v(xdut.xcore.amp_out) idet dec 10 100 10g
 setplot noise2
 let target_uv = onoise_total*1e6
 set target = "$&target_uv"
 
 * rms of amp_out for 1 mV of source noise, before the first hit
 tran 5n 2.4u
-meas tran quiet_rms rms v(xdut.amp_out) from=0.5u to=2.4u
-meas tran quiet_mean avg v(xdut.amp_out) from=0.5u to=2.4u
+meas tran quiet_rms rms v(xdut.xcore.amp_out) from=0.5u to=2.4u
+meas tran quiet_mean avg v(xdut.xcore.amp_out) from=0.5u to=2.4u
 let unit_uv = sqrt(quiet_rms^2 - quiet_mean^2)*1e6
 let sigma = 1m*$target/unit_uv
 set sigma_value = "$&sigma"
@@ -51,8 +51,8 @@ alterparam noise_sigma = $sigma_value
 reset
 tran 5n 17.5u
 wrdata pulses.txt v(out)
-meas tran noisy_rms rms v(xdut.amp_out) from=0.5u to=2.4u
-meas tran noisy_mean avg v(xdut.amp_out) from=0.5u to=2.4u
+meas tran noisy_rms rms v(xdut.xcore.amp_out) from=0.5u to=2.4u
+meas tran noisy_mean avg v(xdut.xcore.amp_out) from=0.5u to=2.4u
 let amp_noise_uv = sqrt(noisy_rms^2 - noisy_mean^2)*1e6
 let target_noise_uv = $target
 print target_noise_uv amp_noise_uv

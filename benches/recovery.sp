@@ -20,7 +20,7 @@ vinj inj_s 0 0
 * detector hits as trapezoids of 1 ns edges and 10 ns length
 idet in 0 pwl(0 0 1u 0 1.001u {big} 1.01u {big} 1.011u 0 2u 0 2.001u {small} 2.01u {small} 2.011u 0)
 
-.save v(out) v(xdut.amp_out) v(vref)
+.save v(out) v(xdut.xcore.amp_out) v(vref)
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,9 +29,9 @@ tran 1n 3.5u
 wrdata pulses.txt v(out)
 
 * amplifier swing and its baseline just before the second hit
-meas tran baseline avg v(xdut.amp_out) from=0.5u to=0.99u
-meas tran big_top max v(xdut.amp_out) from=1u to=1.9u
-meas tran before_next find v(xdut.amp_out) at=1.99u
+meas tran baseline avg v(xdut.xcore.amp_out) from=0.5u to=0.99u
+meas tran big_top max v(xdut.xcore.amp_out) from=1u to=1.9u
+meas tran before_next find v(xdut.xcore.amp_out) at=1.99u
 let big_swing_mv = (big_top - baseline)*1e3
 let undershoot_mv = (baseline - before_next)*1e3
 print big_swing_mv undershoot_mv

@@ -1,21 +1,11 @@
 tilecount stability: loop gain of the amplifier, broken at the csa input gate by double injection
-* The channel is wired here by hand, as in spice/tilecount.spice, except that the csa's gate pin sits on
-* its own node (gate) behind the probe, so the loop can be opened without moving the operating point.
+.include ../spice/tilecount.spice
 .include fixture.inc
-xbias vdd 0 iref ikrum pbias pkrum ibn_csa bias_bank
-xcsa vdd 0 gate in amp_out ibn_csa csa
-xkrum vdd 0 in amp_out vref pkrum krummenacher
-xdac vdd 0 vth bl code0 code1 code2 code3 pbias trim_dac
-xcmp vdd 0 amp_out bl out pbias comparator
-xinj vdd 0 inj vinj in inject_switch
+
+* channel with the csa gate on its own node behind the probe, and detector
+xdut vdd 0 iref ikrum vref vth in gate inj vinj code0 code1 code2 code3 out tilecount_core
 cdet in 0 250f
-xw_in in 0 cparasitic c=6f
-xw_amp amp_out 0 cparasitic c=5f
-xw_ibn ibn_csa 0 cparasitic c=3f
-xw_bl bl 0 cparasitic c=4f
-xw_out out 0 cparasitic c=3f
-xw_pbias pbias 0 cparasitic c=12f
-xw_pkrum pkrum 0 cparasitic c=8f
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -1,5 +1,5 @@
 * trim search: bisection
-.save v(out) v(vsup) v(vref) v(xdut.amp_out)
+.save v(out) v(vsup) v(vref) v(xdut.xcore.amp_out)
 .control
 set num_threads=1
 set electrons = "$&electrons_per_volt"
@@ -43,7 +43,7 @@ foreach code 0 15
         set cause = "no operating point"
       else
         let last = time[length(time)-1]
-        meas tran baseline avg v(xdut.amp_out) from=10n to=45n
+        meas tran baseline avg v(xdut.xcore.amp_out) from=10n to=45n
         meas tran reference avg v(vref) from=10n to=45n
         let offset = abs(baseline - reference)
         if last lt 0.399u

@@ -2,7 +2,7 @@
 .control
 set num_threads=1
 op
-let offset_mv = (v(xdut.amp_out) - v(vref))*1e3
+let offset_mv = (v(xdut.xcore.amp_out) - v(vref))*1e3
 print offset_mv
 print all > operating_point.txt
 
@@ -11,7 +11,7 @@ if abs(offset_mv) gt 10
   echo "retry: operating point with source stepping"
   option gminsteps=-1
   op
-  let offset_mv = (v(xdut.amp_out) - v(vref))*1e3
+  let offset_mv = (v(xdut.xcore.amp_out) - v(vref))*1e3
   print offset_mv
   print all > operating_point.txt
 end

@@ -1,11 +1,13 @@
 * tilecount channel
-.subckt tilecount vdd vss iref ikrum vref vth in inj vinj code0 code1 code2 code3 out
+
+* channel, with the csa input gate on its own pin so that the stability bench can open the loop
+.subckt tilecount_core vdd vss iref ikrum vref vth in gate inj vinj code0 code1 code2 code3 out
 
 * bias
 xbias vdd vss iref ikrum pbias pkrum ibn_csa bias_bank
 
-* amplifier with its feedback capacitor plate tied to the detector node
-xcsa vdd vss in in amp_out ibn_csa csa
+* amplifier with its feedback capacitor plate on the detector node
+xcsa vdd vss gate in amp_out ibn_csa csa
 xkrum vdd vss in amp_out vref pkrum krummenacher
 
 * threshold and comparator
@@ -27,4 +29,9 @@ xw_out out vss cparasitic c=3f
 * estimated wire loads of bias_bank
 xw_pbias pbias vss cparasitic c=12f
 xw_pkrum pkrum vss cparasitic c=8f
+.ends tilecount_core
+
+* channel as used: the csa gate joins the detector node
+.subckt tilecount vdd vss iref ikrum vref vth in inj vinj code0 code1 code2 code3 out
+xcore vdd vss iref ikrum vref vth in in inj vinj code0 code1 code2 code3 out tilecount_core
 .ends tilecount

@@ -8,8 +8,8 @@ from .waves import MeasureError, count_in_windows, read_wrdata, rising_edges, ru
 
 
 def column(waves, net):
-    """The wave of a net written as NET, v(NET) or v(xdut.NET)."""
-    for name in (net, f"v({net})", f"v(xdut.{net})"):
+    """The wave of a net written as NET, v(NET) or v(xdut.xcore.NET)."""
+    for name in (net, f"v({net})", f"v(xdut.xcore.{net})"):
         if name in waves:
             return waves[name]
     raise MeasureError(f"no wave of {net} in the file")
