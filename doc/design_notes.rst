@@ -35,13 +35,13 @@ Crossover of 2.7 MHz
    above about 6 MHz. A 10u/10u MOS capacitor on ibn and a 1u/6u pair raised the crossover to
    7.2 MHz in the block bench (about 5 MHz in the channel's stability bench, with the comparator
    load). The 15 MHz of the plan is not reached. The phase margin is 68.8 to 80.3 degrees over the
-   four corners (CI run of commit 91698fc).
+   four corners (CI run of commit d7d3c24).
 
 ENC of 190 e-
    A MOS capacitor on the cascode gate, the load in strong inversion and less cascode-bias current
    brought it to 178 e- in the block bench and 156 e- in the channel with the first comparator
    (noise bench, typical). The faster comparator loads amp_out with about 20 fF more, and the
-   channel now gives 164 e- to 195 e- over the four corners (CI run of commit 91698fc). The
+   channel now gives 164 e- to 195 e- over the four corners (CI run of commit d7d3c24). The
    plan's 150 e- is not reached, because the Krummenacher devices give about 109 e- (70 e- to
    90 e- budgeted).
 

@@ -60,8 +60,8 @@ inter-block net, grouped by block.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 91698fc, which
-took 8 minutes on 8 cores and ended in `SIGNOFF OPEN`. All blocks are simulated as schematics
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit d7d3c24, which
+took 9 minutes on 8 cores and ended in `SIGNOFF OPEN`. All blocks are simulated as schematics
 with estimated wire loads; no layout exists yet. Mismatch rows take 20 fixed-seed samples at each
 corner.
 
@@ -99,9 +99,9 @@ Other figures of the same run:
 | mean target code (trim bench) | 7.9 | 8.1 | 7.3 | 7.7 |
 | untrimmed threshold spread at code 0 (e- rms, trim bench) | 202 | 208 | 203 | 199 |
 
-Run times in that CI run, with every core busy: a trim sample took 35 s on average and 47 s at
-most (25 s to 30 s when it runs alone), hits up to 82 s, noisy up to 96 s, and every other bench
-under 40 s. The plan's budget of 30 s for a trim sample and 60 s for any other bench is therefore
+Run times in that CI run, with every core busy: a trim sample took 37 s on average and 52 s at
+most (25 s to 30 s when it runs alone), hits up to 87 s, noisy up to 86 s, and every other bench
+40 s or less. The plan's budget of 30 s for a trim sample and 60 s for any other bench is therefore
 missed under full load, and noisy misses it even alone (about 62 s at typical). This is listed in
 signoff/pending.
 
