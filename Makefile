@@ -7,15 +7,20 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all deps netlists sim count block crossed pytest signoff test clean
+.PHONY: all deps netlists gds sim count block crossed pytest signoff test clean
 
-all: netlists
+all: netlists gds
 
 netlists: $(NETLISTS)
+
+gds: $(GDS)
 
 # Python packages that the measurement scripts import
 deps:
@@ -27,6 +32,17 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath build/netlist) -N $*.spice $< >/dev/null
 	@test -s $@
+
+# draw one cell: its script runs in build/gds/CELL and writes ../CELL.gds
+build/gds/%.gds: layout/%.tcl
+	@rm -rf build/gds/$* $@ && mkdir -p build/gds/$*
+	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/gds/$*/magic.log; echo "error: $* wrote no GDS"; exit 1; }
+
+# picture of a drawn cell, committed beside its script
+layout/%.png: build/gds/%.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # one channel bench at one corner: make sim BENCH=hits CORNER=ss_70C_1v08
 sim: netlists

@@ -1,7 +1,6 @@
 * tilecount channel fixture
 * Every bias and code source follows v(vsup), so the decks that ramp the supply ramp them all. The
 * counter's flip-flop alone sits on a fixed supply.
-.param vth_offset=8m
 .param c0=0 c1=0 c2=0 c3=1
 .param vinj_level=0
 .param cinj_nominal=2.992f
@@ -23,14 +22,6 @@ ciref iref 0 0.2p
 bkrum ikrum 0 i=16n*min(1, max(v(vsup), 0)/0.9)
 ckrum ikrum 0 0.2p
 
-* baseline and global threshold, referenced to vdd
-bvref vref_s 0 v=max(v(vsup)-0.6, 0)
-rvref vref_s vref 1k
-cvref vref 0 10p
-bvth vth_s 0 v=max(v(vsup)-0.6+vth_offset, 0)
-rvth vth_s vth 100
-cvth vth 0 10p
-
 * trim code
 bc0 code0_s 0 v={c0}*v(vsup)
 rc0 code0_s code0 100
@@ -47,10 +38,10 @@ rvinj vinj_s vinj 1k
 cvinj vinj 0 10p
 rinj inj_s inj 100
 
-* counter's first flip-flop as the load of out, on its own supply
-* A plain source feeds it because a behavioural one that followed vsup made ngspice stop with
-* "timestep too small" on vdd whenever the flip-flop toggled.
-vff vddff 0 {vdd}
+* counter's first flip-flop as the load of out
+* It hangs from vsup, ahead of the bench's 10 Ohm, as the pixel's counter would. On a fixed source of
+* its own, ngspice stopped with "timestep too small" on vdd during the supply ramp and at some hits.
+vff vddff vsup 0
 * The counter stage is sg13g2_dfrbpq_1 with an inverter from Q to D. With sg13g2_dfrbp_1 (Q and QN)
 * ngspice stopped with "timestep too small" on some trim samples as out fell.
 xcount count out count_n vddff vddff 0 sg13g2_dfrbpq_1

@@ -19,11 +19,14 @@ vinj inj_s 0 0
 idet in 0 pulse(0 {small} 60u 1n 1n 9n 2u 10)
 
 .save v(out) v(xdut.xcore.amp_out) v(vref) i(vsup) v(vsup)
+* Steps are held to 20 ns at most. After a long quiet stretch ngspice takes steps of up to a
+* fiftieth of the run, and the first step into a comparator edge then failed to converge with the
+* kit flip-flop on out ("timestep too small").
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 100u uic
+tran 5n 100u 0 20n uic
 let amp_out = v(xdut.xcore.amp_out)
 wrdata pulses.txt v(out) amp_out v(vref)
 

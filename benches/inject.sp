@@ -18,13 +18,16 @@ vsup vsup 0 {vdd}
 vinj inj_s 0 pulse(0 {vdd} 1u 1n 1n 1u 2u 10)
 
 .save v(out) v(vsup) i(vsup)
+* Steps are held to 20 ns at most. After a long quiet stretch ngspice takes steps of up to a
+* fiftieth of the run, and the first step into a comparator edge then failed to converge with the
+* kit flip-flop on out ("timestep too small").
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * count over the hits and the empty windows
-tran 10n 41u
+tran 10n 41u 0 20n
 wrdata pulses.txt v(out)
 meas tran supply_current avg i(vsup) from=0.9u to=40.9u
 let power_uw = -supply_current*v(vsup)[0]*1e6

@@ -26,6 +26,9 @@ vsup vsup 0 {vdd}
 vinj inj_s 0 0
 idet in 0 dc 0 ac 1 pulse(0 {small} 2.5u 1n 1n 9n 1u 10)
 
+* Steps are held to 20 ns at most. After a long quiet stretch ngspice takes steps of up to a
+* fiftieth of the run, and the first step into a comparator edge then failed to converge with the
+* kit flip-flop on out ("timestep too small").
 .control
 set num_threads=1
 set wr_singlescale
@@ -49,7 +52,7 @@ print unit_uv
 * count with the matched noise
 alterparam noise_sigma = $sigma_value
 reset
-tran 5n 17.5u
+tran 5n 17.5u 0 20n
 wrdata pulses.txt v(out)
 meas tran noisy_rms rms v(xdut.xcore.amp_out) from=0.5u to=2.4u
 meas tran noisy_mean avg v(xdut.xcore.amp_out) from=0.5u to=2.4u

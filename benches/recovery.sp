@@ -21,11 +21,14 @@ vinj inj_s 0 0
 idet in 0 pwl(0 0 1u 0 1.001u {big} 1.01u {big} 1.011u 0 2u 0 2.001u {small} 2.01u {small} 2.011u 0)
 
 .save v(out) v(xdut.xcore.amp_out) v(vref)
+* Steps are held to 20 ns at most. After a long quiet stretch ngspice takes steps of up to a
+* fiftieth of the run, and the first step into a comparator edge then failed to converge with the
+* kit flip-flop on out ("timestep too small").
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 3.5u
+tran 1n 3.5u 0 20n
 wrdata pulses.txt v(out)
 
 * amplifier swing and its baseline just before the second hit

@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=2u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pcmp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {preamp tail 3 uA, three pbias units} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=M1 l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {preamp tail 3 uA, three copies of the wide pcmp diode, low VDSAT under a baseline that tracks the csa} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=M1 l=1u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 330 0 0 {name=l5 lab=a}
 C {lab_pin.sym} -320 300 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -280 270 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} -280 300 0 0 {name=l8 lab=tail}
 T {preamp pair, weak inversion, 14 um2 for offset, 4 fingers for low drain C} -240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M2 l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M2 l=1u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 330 0 0 {name=l9 lab=b}
 C {lab_pin.sym} 280 300 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 270 0 0 {name=l11 lab=tail}
@@ -124,3 +124,4 @@ C {ipin.sym} -800 100 0 0 {name=p3 lab=inp}
 C {ipin.sym} -800 150 0 0 {name=p4 lab=inn}
 C {opin.sym} -800 200 0 0 {name=p5 lab=out}
 C {ipin.sym} -800 250 0 0 {name=p6 lab=pbias}
+C {ipin.sym} -800 300 0 0 {name=p7 lab=pcmp}

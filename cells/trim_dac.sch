@@ -100,11 +100,11 @@ C {lab_pin.sym} 20 170 0 0 {name=l65 lab=tap0}
 C {lab_pin.sym} 20 200 0 0 {name=l66 lab=vdd}
 T {steers to bl when code0 high} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MDUMP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 230 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 320 230 0 0 {name=l67 lab=vth}
 C {lab_pin.sym} 280 200 0 0 {name=l68 lab=code0}
 C {lab_pin.sym} 320 170 0 0 {name=l69 lab=tap0}
 C {lab_pin.sym} 320 200 0 0 {name=l70 lab=vdd}
-T {dumps to vss, sources stay on} 360 180 0 0 0.2 0.2 {}
+T {dumps into vth, so the string current does not move with the code} 360 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MINVP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l71 lab=codeb0}
 C {lab_pin.sym} -20 500 0 0 {name=l72 lab=code0}
@@ -123,11 +123,11 @@ C {lab_pin.sym} 820 170 0 0 {name=l81 lab=tap1}
 C {lab_pin.sym} 820 200 0 0 {name=l82 lab=vdd}
 T {steers to bl when code1 high} 860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=MDUMP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 230 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1120 230 0 0 {name=l83 lab=vth}
 C {lab_pin.sym} 1080 200 0 0 {name=l84 lab=code1}
 C {lab_pin.sym} 1120 170 0 0 {name=l85 lab=tap1}
 C {lab_pin.sym} 1120 200 0 0 {name=l86 lab=vdd}
-T {dumps to vss, sources stay on} 1160 180 0 0 0.2 0.2 {}
+T {dumps into vth, so the string current does not move with the code} 1160 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MINVP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 530 0 0 {name=l87 lab=codeb1}
 C {lab_pin.sym} 780 500 0 0 {name=l88 lab=code1}
@@ -146,11 +146,11 @@ C {lab_pin.sym} 1620 170 0 0 {name=l97 lab=tap2}
 C {lab_pin.sym} 1620 200 0 0 {name=l98 lab=vdd}
 T {steers to bl when code2 high} 1660 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=MDUMP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 230 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1920 230 0 0 {name=l99 lab=vth}
 C {lab_pin.sym} 1880 200 0 0 {name=l100 lab=code2}
 C {lab_pin.sym} 1920 170 0 0 {name=l101 lab=tap2}
 C {lab_pin.sym} 1920 200 0 0 {name=l102 lab=vdd}
-T {dumps to vss, sources stay on} 1960 180 0 0 0.2 0.2 {}
+T {dumps into vth, so the string current does not move with the code} 1960 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MINVP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 0 {name=l103 lab=codeb2}
 C {lab_pin.sym} 1580 500 0 0 {name=l104 lab=code2}
@@ -169,11 +169,11 @@ C {lab_pin.sym} 2420 170 0 0 {name=l113 lab=tap3}
 C {lab_pin.sym} 2420 200 0 0 {name=l114 lab=vdd}
 T {steers to bl when code3 high} 2460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=MDUMP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 230 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 2720 230 0 0 {name=l115 lab=vth}
 C {lab_pin.sym} 2680 200 0 0 {name=l116 lab=code3}
 C {lab_pin.sym} 2720 170 0 0 {name=l117 lab=tap3}
 C {lab_pin.sym} 2720 200 0 0 {name=l118 lab=vdd}
-T {dumps to vss, sources stay on} 2760 180 0 0 0.2 0.2 {}
+T {dumps into vth, so the string current does not move with the code} 2760 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MINVP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 530 0 0 {name=l119 lab=codeb3}
 C {lab_pin.sym} 2380 500 0 0 {name=l120 lab=code3}
