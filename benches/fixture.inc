@@ -39,10 +39,13 @@ cvinj vinj 0 10p
 rinj inj_s inj 100
 
 * counter's first flip-flop as the load of out
-* It hangs from vsup, ahead of the bench's 10 Ohm, as the pixel's counter would. On a fixed source of
-* its own, ngspice stopped with "timestep too small" on vdd during the supply ramp and at some hits.
+* It hangs from vsup, ahead of the bench's 10 Ohm, as the pixel's counter would, and is held in reset
+* until the supply is up. On a fixed source of its own, or clocked by out while the supply ramped,
+* ngspice stopped with "timestep too small" on vdd during the ramp and at some hits.
 vff vddff vsup 0
+.param reset_release=1n
+vreset counter_reset_b 0 pwl(0 0 {reset_release} 0 {reset_release+10n} {vdd})
 * The counter stage is sg13g2_dfrbpq_1 with an inverter from Q to D. With sg13g2_dfrbp_1 (Q and QN)
 * ngspice stopped with "timestep too small" on some trim samples as out fell.
-xcount count out count_n vddff vddff 0 sg13g2_dfrbpq_1
+xcount count out count_n counter_reset_b vddff 0 sg13g2_dfrbpq_1
 xtoggle count_n count vddff 0 sg13g2_inv_1

@@ -61,10 +61,10 @@ C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=R1 w=0.5e-6 l=43.4e-6 model=rppd body=
 C {lab_pin.sym} 1000 170 0 0 {name=l25 lab=rep}
 C {lab_pin.sym} 1000 230 0 0 {name=l26 lab=vth}
 T {R1 100k, most of the 0.12 V between the replica and vref} 1040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R2 w=0.5e-6 l=10.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R2 w=0.5e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l27 lab=vth}
 C {lab_pin.sym} 1000 430 0 0 {name=l28 lab=string}
-T {R2 5.3k, vth 8 mV above vref at 1.5 uA} 1040 380 0 0 0.2 0.2 {}
+T {R2 3.4k, vth 5 mV above vref at 1.5 uA, which centres the 1500 e- target in the trim range} 1040 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MSINK l=8u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l29 lab=string}
 C {lab_pin.sym} 980 600 0 0 {name=l30 lab=nbias}
