@@ -14,7 +14,7 @@ CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all deps netlists gds sim count block crossed pytest signoff test clean
+.PHONY: all deps netlists gds sim count block crossed deadtime supplystep pytest signoff test clean
 
 all: netlists gds
 
@@ -45,11 +45,11 @@ layout/%.png: build/gds/%.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # one channel bench at one corner: make sim BENCH=hits CORNER=ss_70C_1v08
-sim: netlists
+sim: netlists gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the channel's main job: injected hits counted at typical
-count: deps netlists
+count: deps netlists gds
 	signoff sim $(CONFIG) inject --corner tt_27C_1v20
 
 # one block bench by hand at typical: make block BENCH=csa_ac
@@ -59,22 +59,41 @@ block: netlists
 	cd build/run/$(BENCH) && ngspice -b $(abspath benches/blocks/$(BENCH).sp) > run.log 2>&1; \
 	  status=$$?; grep -E ' = ' run.log; exit $$status
 
-# the fast and hot crossing (ff, bcs, 1.32 V, 70 C), outside CI; logs in build/crossed
-crossed: deps netlists
-	@mkdir -p build/crossed
-	for bench in levels hits recovery; do \
-	  signoff sim $(CONFIG) $$bench --corner ff_m20C_1v32 --at temp=70 | tee build/crossed/$$bench.txt; \
+# every crossing of the specification's ranges, outside CI; logs in build/crossed
+crossed: deps netlists gds
+	TAG=levels_code0 benches/crossings.sh levels --schematic --at c3=0
+	TAG=levels_code15 benches/crossings.sh levels --schematic --at c0=1 --at c1=1 --at c2=1 --at c3=1
+	benches/crossings.sh hits
+	benches/crossings.sh recovery
+	TAG=recovery_code15 benches/crossings.sh recovery --at c0=1 --at c1=1 --at c2=1 --at c3=1
+	JOBS=1 benches/crossings.sh trim --samples 20
+
+# dead time after 27800 e-, 55600 e- and 83400 e- hits, outside CI; logs in build/deadtime
+deadtime: deps netlists gds
+	@mkdir -p build/deadtime
+	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
+	  signoff sim benches/crossed.toml deadtime --corner $$corner --out build/deadtime/$$corner | tee build/deadtime/$$corner.txt; \
 	done
-	signoff sim $(CONFIG) trim --corner ff_m20C_1v32 --at temp=70 --samples 20 | tee build/crossed/trim.txt
+	for vdd in 1.08 1.32; do \
+	  signoff sim benches/crossed.toml deadtime --corner ff_m20C_1v32 --at temp=70 --at vdd=$$vdd \
+	    --out build/deadtime/ff_70C_$$vdd | tee build/deadtime/ff_70C_$$vdd.txt; \
+	done
+
+# smallest vdd step that counts, outside CI; logs in build/supplystep
+supplystep: deps netlists gds
+	@mkdir -p build/supplystep
+	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
+	  signoff sim benches/crossed.toml supplystep --corner $$corner --out build/supplystep/$$corner | tee build/supplystep/$$corner.txt; \
+	done
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	signoff run $(CONFIG)
 
 # the whole test: measurement code, then the sign-off of every configuration
-test: pytest netlists
+test: pytest netlists gds
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

@@ -45,22 +45,49 @@ ENC of 190 e-
    plan's 150 e- is not reached, because the Krummenacher devices give about 109 e- (70 e- to
    90 e- budgeted).
 
-No headroom at ff, 1.32 V, 70 C (open)
+No headroom at ff and 70 C
    This crossing of the specification's ranges is not a locked corner. There the input device
-   needs only about 0.30 V of VSG, so `in` sits high and the Krummenacher source device is 106 mV
-   into triode (make crossed, levels). amp_out then rests 38 mV above vref, above bl at code 8,
-   so the comparator stays high: the hits run fails its settle check, recovery counts no pulse,
-   and no trim sample finds a true operating point. Sizing alone does not fix it, because a larger
-   VSG on the pair takes the same from the Krummenacher tail, which has 76 mV of margin at ss,
-   -20 C. It stays open.
+   needs only about 0.30 V of VSG, so with vref fixed at vdd - 0.6 V `in` sat high and the
+   Krummenacher source device was 106 mV into triode. amp_out rested 38 mV above vref, above bl at
+   code 8, and the channel counted nothing. Sizing alone could not fix it, because the tail and the
+   source device share the input device's VSG. vref and vth now come from a replica string in
+   bias_bank (a PMOS diode at the input device's length and current density, R1 and R2 of rppd,
+   and an NMOS sink of 1.5 uA), so vdd - vref is the input device's VSG plus about 0.12 V at every
+   corner. The DAC now dumps into vth, so the string current does not move with the code.
+
+Baseline offset of 1.7 mV at ff and 70 C
+   With the replica baseline the channel counted at ff and 70 C, but amp_out rested 1.4 mV to
+   1.7 mV above vref and the hits bench failed its 1 mV settle check. The Krummenacher mirror,
+   three 0.5u/10u devices under a self-cascode top, ran in deep weak inversion (gate at 0.14 V),
+   and its output gave 2.4% more than its input. Stacks of 0.5u/40u run near strong inversion and
+   bring the offset to 0.2 mV to 0.4 mV at every corner and crossing tried.
+
+Slow settling with the longer mirror
+   The longer mirror raised the mirror node to 0.2 V to 0.33 V, and the 1 pF filter capacitor then
+   took too long to charge after power-up: amp_out was still 3 mV below vref 50 us after the ramp
+   at ss, 70 C. C_F was cut to 0.5 pF, which settles to 0.2 mV, and the lower mirror gm keeps the
+   droop during a hit small.
 
 Undershoot of 7 mV after a 27800 e- hit
-   The filter capacitor of the Krummenacher mirror is discharged through a mirror in weak
-   inversion. The plan's 3 mV needs about 3 pF or a mirror with lower gm/I. Not fixed: the
-   3500 e- hit that follows still reaches 35 mV to 45 mV, and recovery_next is met.
+   The filter capacitor of the Krummenacher mirror was discharged through a mirror in weak
+   inversion. With the mirror near strong inversion the undershoot 1 us after 27800 e- is 0.4 mV
+   to 1.8 mV over the four corners and ff at 70 C.
 
 Comparator
 ----------
+
+Tail in triode under the tracking baseline
+   With vref at VSG_in + 0.12 V below vdd, the comparator tail (three pbias copies of 2u/2u, VDSAT
+   about 0.15 V) kept only 12 mV to 19 mV of margin at ff and 70 C and was in triode at code 15.
+   The tail is now one 60u/1u device on pcmp, a wide diode of its own near weak inversion in
+   bias_bank, and the input pair was doubled to 28u/1u to lower its VSG. The tail keeps 32 mV to
+   71 mV at every crossing at code 8.
+
+Target code near 5 after the comparator change
+   The wider pair loads the preamplifier outputs more, so an injected hit needs more overdrive,
+   and the mean target code fell to about 5 with vth 8.5 mV above vref (trim bench, typical, four
+   samples). R2 was cut so that vth sits 5.2 mV above vref, which puts the mean target code near
+   7.6 at typical.
 
 Mirror pole with 20 um2 loads
    Loads of 2u/10u (about 130 fF each) gave 73 ns of delay. Narrow long loads (0.3u/10u) keep
@@ -136,7 +163,17 @@ Time-step failures with the kit flip-flop
    gmin is 1e-11. The clock driver on out was cut from 2u/1u to 0.5u/0.25u, which cleared a
    stop on the first hit of the hits bench at ss, -20 C with 20 ns steps. The trim search reruns
    a transient that still stops early with 1 ns steps, and the run fails if that rerun stops too.
-   The hits bench keeps 5 ns steps: with 20 ns it still stopped during the supply ramp at ff.
+
+Time-step failures after the replica baseline
+   The stops came back in the inject bench at typical (3.02 us) and in the hits bench during the
+   supply ramp (typical, 5.02 us; ss, -20 C, 4.48 us) and at a hit (ff, 70 C, 66 us). Each stop
+   was reproduced from the run's own deck and the deck changed one thing at a time. Two causes
+   were found. After a long quiet stretch ngspice takes steps of up to a fiftieth of the run, and
+   the first step into a comparator edge did not converge with the kit flip-flop on out, so the
+   counting benches hold the step to 20 ns. The flip-flop sat on a fixed source of its own while
+   the channel's supply ramped, and out clocked it at half a supply, so it now hangs from the
+   channel's supply source (vsup, ahead of the bench's 10 Ohm) and is held in reset until 20 us.
+   Without the flip-flop, every one of these runs passed.
 
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below

@@ -5,7 +5,9 @@ The plan of tilecount was reviewed before any design work by readers who had onl
 specification and the plan. Nothing was simulated in the review. Each finding below names the
 case that fails, how much it matters, the change made to the plan, and the bench or part that
 covers it now. Findings R1 to R9 come from the first review, and R10 and R11 from a second
-reading of the plan.
+reading of the plan. Findings L1 to L5 come from runs of the first landing at its corners and at
+crossings of the specification's ranges, and RV1 to RV5 from a reading of the plan's first
+revision, which makes the baseline from a replica of the input device.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,92 @@ reading of the plan.
        Krummenacher source device is left with about 0.10 V of VSD, and a larger shift puts it
        in triode, which moves the baseline by several trim steps.
      - costs margin
-     - Not fixed yet. The levels bench at ff, 1.32 V, 70 C finds that device 106 mV into triode
-       (VSD below VDSAT), so the case holds for the present circuit.
-     - `make crossed` (levels, hits, recovery and trim at ff, 1.32 V, 70 C, outside CI); listed in
-       signoff/pending
+     - vref and vth now come from a replica of the input device (L1), so the source device keeps
+       its VSD at every corner. The levels bench finds it 16 mV to 24 mV above VDSAT at ff and
+       70 C, and amp_out rests within 0.5 mV of vref there.
+     - rows hits_once_fast_hot, hits_empty_fast_hot, recovery_big_fast_hot,
+       recovery_next_fast_hot and trim_range_fast_hot of signoff/tilecount.toml (ff, 70 C, both
+       supplies); `make crossed`
+   * - L1
+     - At ff and 70 C, at both supplies, the input device needs only about 0.30 V of VSG, so
+       with vref fixed at vdd - 0.6 V the Krummenacher source device runs into triode, amp_out
+       rests 38 mV above vref and the channel counts nothing.
+     - blocks every counting row at that crossing
+     - bias_bank makes vref and vth from a replica string: a PMOS diode at the input device's
+       length and current density, two rppd resistors and an NMOS sink, so vdd - vref tracks the
+       input device's VSG plus about 0.12 V and vth - vref is a corner-free I R of 5 mV.
+     - the five fast-and-hot rows of signoff/tilecount.toml; `make crossed`
+   * - L2
+     - The hits bench stopped with "timestep too small" on vdd during the supply ramp (ss, 70 C,
+       1.32 V) and at a hit (ss, -20 C, 1.08 V). A bench that cannot run is a failed check.
+     - blocks the crossing runs
+     - Two causes were found. After a long quiet stretch ngspice took steps of up to a fiftieth
+       of the run, and the first step into a comparator edge did not converge with the kit
+       flip-flop on out, so the counting benches hold the step to 20 ns. The flip-flop sat on a
+       fixed source of its own and was clocked by out while the channel's supply ramped, so it
+       now hangs from the channel's supply source and is held in reset until the supply is up.
+     - every counting bench at the four corners in CI, and hits, recovery and trim at every
+       crossing (`make crossed`)
+   * - L3
+     - After 83400 e- (three times 27800 e-) a 3500 e- hit 1 us later gave no pulse, and the
+       Krummenacher filter capacitor left about 18 mV of undershoot.
+     - costs count rate; no locked row
+     - The Krummenacher mirror stacks were lengthened to 0.5u/40u, near strong inversion, and
+       C_F cut to 0.5 pF. The undershoot 1 us after 27800 e- fell from about 6 mV to 0.4 mV
+       to 1.8 mV.
+     - `make deadtime` (dead time after 27800 e-, 55600 e- and 83400 e- at the locked corners and
+       at ff, 70 C), table in the README
+   * - L4
+     - A vdd step of 1 mV with a 1 ns edge moves amp_out by about 20 mV and gives a count,
+       because `in` is held by the detector while the input device's source follows vdd.
+     - condition of use; no locked row
+     - No circuit change. The smallest step that counts is measured at every locked corner and
+       stated in the README as a limit on the analog supply.
+     - `make supplystep`, table in the README
+   * - L5
+     - With passives crossed against the transistors, the comparator tail kept 2.5 mV to 3.0 mV
+       at ss, -20 C with res and cap bcs, and the Krummenacher source device was 111 mV into
+       triode at ff, 70 C with res and cap wcs.
+     - blocks the crossing runs
+     - The comparator tail is a wide 60u/1u device on a diode of its own (pcmp) with a low
+       VDSAT, and the input pair is 28u/1u. The replica baseline mends the source device.
+     - levels, hits, recovery and trim at ss_m20C_bcs and ff_70C_wcs (`make crossed`)
+   * - RV1
+     - With the DAC units dumping to vss, the string below vth carries up to 375 nA less at
+       code 15, so vref falls by about 60 mV and the Krummenacher and comparator tails lose their
+       margin at high codes.
+     - blocks recovery_next for pixels trimmed high
+     - Every unit steers its current into bl or into vth, never to vss.
+     - levels at codes 0 and 15 and recovery at code 15 at every crossing (`make crossed`); the
+       Krummenacher margins are the same at both codes
+   * - RV2
+     - vref moved with the code, so every trial code of the search changed the Krummenacher
+       operating point and left a slow baseline error.
+     - costs search accuracy
+     - Removed with RV1.
+     - trim bench thresholds at codes 0 and 15; the search against the brute-force sweep waits
+       for the search logic
+   * - RV3
+     - The headroom table left out bl, up to 29 mV above vref at code 15, and the tracking
+       error of the pair's VSG, so the comparator and Krummenacher tails kept less than 0.1 V.
+     - costs margin
+     - vdd - vref is VSG_in plus about 0.12 V, the comparator tail is a low-VDSAT device on its
+       own diode and the comparator pair was doubled to lower its VSG. The sum of the
+       Krummenacher tail and source VSD equals VSG_in, about 0.31 V at ff and 70 C, so both
+       cannot keep 50 mV above VDSAT there.
+     - levels at codes 0 and 15 at every crossing; the stretch row headroom of
+       benches/crossed.toml
+   * - RV4
+     - With the baseline at VSG_in + 0.12 V below vdd, the amplifier's upward swing at ff and
+       70 C is about 0.25 V, so a 27800 e- hit clips and must leave triode before the next hit.
+     - costs margin on recovery_next
+     - No change needed: the swing of a 27800 e- hit is 251 mV to 255 mV at ff and 70 C and
+       the 3500 e- hit 1 us later gives its own pulse.
+     - rows recovery_big_fast_hot and recovery_next_fast_hot
+   * - RV5
+     - amp_out follows vref up to the Krummenacher corner, so unfiltered string noise adds to
+       the ENC.
+     - cosmetic; stretch row
+     - vref passes through 200 kOhm of rppd into about 1.5 pF of MOS capacitance to vdd, a
+       corner near 0.5 MHz. The string is its own group of the noise bench.
+     - noise bench, group string, at the four corners

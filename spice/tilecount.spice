@@ -18,14 +18,9 @@ xcmp vdd vss amp_out bl out pbias pcmp comparator
 * test charge
 xinj vdd vss inj vinj in inject_switch
 
-* estimated wire loads of csa, krummenacher and inject_switch
-xw_in in vss cparasitic c=6f
-xw_amp amp_out vss cparasitic c=5f
-xw_ibn ibn_csa vss cparasitic c=3f
-
-* estimated wire loads of comparator and trim_dac
-xw_bl bl vss cparasitic c=4f
-xw_out out vss cparasitic c=3f
+* estimated wire loads of inject_switch
+* csa, krummenacher, comparator and trim_dac are drawn, and their wiring comes from extraction.
+xw_in in vss cparasitic c=2f
 
 * estimated wire loads of bias_bank
 xw_pbias pbias vss cparasitic c=12f

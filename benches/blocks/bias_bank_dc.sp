@@ -19,15 +19,17 @@ firef iref 0 vsense 1
 * ikrum sink
 iikrum ikrum 0 pwl(0 0 1u 16n)
 
-xbias vdd 0 iref ikrum pbias pkrum ibn_csa bias_bank
+xbias vdd 0 iref ikrum pbias pkrum ibn_csa vref vth pcmp bias_bank
 
 * csa input diode on ibn_csa
 vibn ibn_csa ibn 0
 xcsadiode ibn ibn 0 0 sg13_lv_nmos w=0.7u l=10u ng=1 m=1
 
-* pbias loads: comparator tail and DAC units
-xtail tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+* pcmp load: comparator tail
+xtail tail pcmp vdd vdd sg13_lv_pmos w=60u l=1u ng=6 m=1
 vtail tail 0 0.6
+
+* pbias loads: DAC units
 xunit1 unit pbias vdd vdd sg13_lv_pmos w=1u l=44u ng=1 m=1
 xunit2 unit pbias vdd vdd sg13_lv_pmos w=1u l=44u ng=1 m=1
 xunit3 unit pbias vdd vdd sg13_lv_pmos w=1u l=44u ng=1 m=1

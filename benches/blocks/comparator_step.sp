@@ -17,6 +17,8 @@ vss vss 0 0
 * pbias from a bench diode
 xbias pbias pbias vddbench vddbench sg13_lv_pmos w=2u l=2u
 ibias pbias vss 1u
+xcmpbias pcmp pcmp vddbench vddbench sg13_lv_pmos w=20u l=1u ng=2
+icmpbias pcmp vss 1u
 
 * baseline through the DAC resistor, signal through 1 kOhm
 vinn innsource vss {baseline}
@@ -25,7 +27,7 @@ vinp inpsource vss pwl(0 {baseline+low} {start} {baseline+low} {start+edge} {bas
 + {start+edge+flat} {baseline+high} {start+2*edge+flat} {baseline+low} {stop} {baseline+low})
 rinp inpsource inp 1k
 
-xcmp vdd vss inp inn out pbias comparator
+xcmp vdd vss inp inn out pbias pcmp comparator
 
 * counter flip-flop clocked by out
 xff q qn out d rb vddbench vss sg13g2_dfrbp_1
@@ -171,7 +173,7 @@ echo xbias pbias pbias vddbench vddbench sg13_lv_pmos w=2u l=2u >> mismatch.cir
 echo ibias pbias vss 1u >> mismatch.cir
 echo vinn inn vss 0.617 >> mismatch.cir
 echo vinp inp vss 0.617 >> mismatch.cir
-echo xcmp vdd vss inp inn out pbias comparator >> mismatch.cir
+echo xcmp vdd vss inp inn out pbias pcmp comparator >> mismatch.cir
 echo .end >> mismatch.cir
 source mismatch.cir
 set sum = 0

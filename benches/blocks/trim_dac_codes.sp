@@ -18,7 +18,7 @@ vsense sense 0 0
 firef iref 0 vsense 1
 iikrum ikrum 0 16n
 xcsadiode ibn ibn 0 0 sg13_lv_nmos w=0.7u l=10u ng=1 m=1
-xbias vdd 0 iref ikrum pbias pkrum ibn bias_bank
+xbias vdd 0 iref ikrum pbias pkrum ibn vref_bias vth_bias pcmp bias_bank
 
 * vth through 1k with 10 pF
 vthsource vthsource 0 {supply-0.6+0.009}

@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# Crossed corners
+# Runs one bench of benches/crossed.toml at every crossing of the specification's ranges:
+# benches/crossings.sh BENCH [extra signoff sim arguments]. Logs go to build/crossed/BENCH, or to
+# build/crossed/TAG when TAG is set.
+set -uo pipefail
+bench=$1
+shift
+config=benches/crossed.toml
+out=build/crossed/${TAG:-$bench}
+mkdir -p "$out"
+
+# process with both temperatures and both supplies, then passives against the transistors
+crossings=()
+for corner in ss_70C_1v08 ff_m20C_1v32; do
+  for temp in -20 70; do
+    for vdd in 1.08 1.32; do
+      crossings+=("$corner --at temp=$temp --at vdd=$vdd")
+    done
+  done
+done
+for corner in ss_m20C_bcs ff_70C_wcs; do
+  for vdd in 1.08 1.32; do
+    crossings+=("$corner --at vdd=$vdd")
+  done
+done
+
+# run them side by side, one log each
+export bench config out
+printf '%s\n' "${crossings[@]}" | xargs -P "${JOBS:-4}" -I{} bash -c '
+  set -- {}
+  name=$(echo "$*" | sed "s/--at //g; s/ /_/g; s/=//g")
+  echo "running $bench at $*"
+  signoff sim "$config" "$bench" --corner "$@" --out "$out/$name" '"$*"' > "$out/$name.txt" 2>&1
+  echo "$name: exit $?"' | sort
+
+# print each crossing's figures
+failed=0
+for log in "$out"/*.txt; do
+  grep -E "^$bench " "$log" || { echo "$(basename "$log" .txt): no figures"; grep -E "error|rror" "$log" | head -n 2; failed=1; }
+done
+exit $failed
