@@ -1,6 +1,6 @@
 * tilecount channel fixture
-* Every bias and code source follows v(vsup), so the decks that ramp the supply ramp them all. The
-* counter's flip-flop alone sits on a fixed supply.
+* Every bias and code source follows v(vsup), and so does the counter's flip-flop, so the decks that
+* ramp the supply ramp them all.
 .param c0=0 c1=0 c2=0 c3=1
 .param vinj_level=0
 .param cinj_nominal=2.992f
@@ -40,12 +40,10 @@ rinj inj_s inj 100
 
 * counter's first flip-flop as the load of out
 * It hangs from vsup, ahead of the bench's 10 Ohm, as the pixel's counter would, and is held in reset
-* until the supply is up. On a fixed source of its own, or clocked by out while the supply ramped,
-* ngspice stopped with "timestep too small" on vdd during the ramp and at some hits.
+* until the supply is up. Its D is tied high: its clock pin loads out as in a counter, but its latches
+* do not toggle at every pulse, because ngspice stopped with "timestep too small" inside the kit cell
+* at some edges while they did.
 vff vddff vsup 0
 .param reset_release=1n
 vreset counter_reset_b 0 pwl(0 0 {reset_release} 0 {reset_release+10n} {vdd})
-* The counter stage is sg13g2_dfrbpq_1 with an inverter from Q to D. With sg13g2_dfrbp_1 (Q and QN)
-* ngspice stopped with "timestep too small" on some trim samples as out fell.
-xcount count out count_n counter_reset_b vddff 0 sg13g2_dfrbpq_1
-xtoggle count_n count vddff 0 sg13g2_inv_1
+xcount count out vddff counter_reset_b vddff 0 sg13g2_dfrbpq_1
