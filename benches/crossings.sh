@@ -19,15 +19,14 @@ for corner in ss_70C_1v08 ff_m20C_1v32; do
     done
   done
 done
-for corner in ss_m20C_bcs ff_70C_wcs; do
-  for vdd in 1.08 1.32; do
-    crossings+=("$corner --at vdd=$vdd")
-  done
+# Temperature is given here too, because a row's own crossing would otherwise add its temperature.
+for vdd in 1.08 1.32; do
+  crossings+=("ss_m20C_bcs --at temp=-20 --at vdd=$vdd" "ff_70C_wcs --at temp=70 --at vdd=$vdd")
 done
 
 # run them side by side, one log each
 export bench config out
-printf '%s\n' "${crossings[@]}" | xargs -P "${JOBS:-4}" -I{} bash -c '
+printf '%s\n' "${crossings[@]}" | xargs -P "${JOBS:-6}" -I{} bash -c '
   set -- {}
   name=$(echo "$*" | sed "s/--at //g; s/ /_/g; s/=//g")
   echo "running $bench at $*"

@@ -8,7 +8,10 @@
 .option method=gear reltol=1e-4 gmin=1e-11 itl1=500
 
 * supply with its decoupling
-rsup vsup vdd 10
+* The rail has 0.1 Ohm, as a decoupled on-chip grid would. Through 10 Ohm each comparator edge
+* pulled vdd down by about 0.6 mV, which the amplifier turns into millivolts at amp_out, and ngspice
+* stopped with "timestep too small" at some of those edges.
+rsup vsup vdd 0.1
 cdec vdd 0 10p
 
 * reference current, 0.4 V over a kit rppd as a bandgap over rppd would make it
@@ -39,11 +42,14 @@ cvinj vinj 0 10p
 rinj inj_s inj 100
 
 * counter's first flip-flop as the load of out
-* It hangs from vsup, ahead of the bench's 10 Ohm, as the pixel's counter would, and is held in reset
+* It hangs from vsup, ahead of the bench's 0.1 Ohm, as the pixel's counter would, and is held in reset
 * until the supply is up. Its D is tied high: its clock pin loads out as in a counter, but its latches
 * do not toggle at every pulse, because ngspice stopped with "timestep too small" inside the kit cell
 * at some edges while they did.
 vff vddff vsup 0
-.param reset_release=1n
-vreset counter_reset_b 0 pwl(0 0 {reset_release} 0 {reset_release+10n} {vdd})
+* A deck that ramps the supply sets reset_release. Elsewhere reset stays off from the start, because
+* a reset edge at the start of a run stopped ngspice inside the kit cell too.
+.param reset_release=0
+.param reset_start={reset_release > 0 ? 0 : vdd}
+vreset counter_reset_b 0 pwl(0 {reset_start} {max(reset_release, 1n)} {reset_start} {max(reset_release, 1n)+10n} {vdd})
 xcount count out vddff counter_reset_b vddff 0 sg13g2_dfrbpq_1

@@ -165,15 +165,16 @@ Time-step failures with the kit flip-flop
    a transient that still stops early with 1 ns steps, and the run fails if that rerun stops too.
 
 Time-step failures after the replica baseline
-   The stops came back in the inject bench at typical (3.02 us) and in the hits bench during the
-   supply ramp (typical, 5.02 us; ss, -20 C, 4.48 us) and at a hit (ff, 70 C, 66 us). Each stop
-   was reproduced from the run's own deck and the deck changed one thing at a time. Two causes
-   were found. After a long quiet stretch ngspice takes steps of up to a fiftieth of the run, and
-   the first step into a comparator edge did not converge with the kit flip-flop on out, so the
-   counting benches hold the step to 20 ns. The flip-flop sat on a fixed source of its own while
-   the channel's supply ramped, and out clocked it at half a supply, so it now hangs from the
-   channel's supply source (vsup, ahead of the bench's 10 Ohm) and is held in reset until 20 us.
-   Without the flip-flop, every one of these runs passed.
+   The stops came back in the inject bench at typical (3.02 us, later 9.02 us on the extracted
+   core) and in the hits bench during the supply ramp (typical, 5.02 us; ss, -20 C, 4.48 us) and at
+   hits (ff, 70 C, 66 us; ff, -20 C, 68 us). Each stop was reproduced from the run's own deck, and
+   the deck was changed one thing at a time. Every failing run tried passed with the counter's
+   flip-flop taken off out or with its D tied high. Smaller steps, the trapezoidal method, rshunt
+   or a stiffer supply only moved the stop, or cleared one case and not the next. The last stop named a node inside the kit flip-flop. The flip-flop therefore keeps its
+   place as the load of out with D tied high, so its clock pin loads out as before and its latches
+   do not toggle. It also hangs from the channel's supply source and is held in reset until the
+   supply is up, and the counting benches hold the step to 20 ns, because a step of a fiftieth of
+   the run ahead of a comparator edge stopped the inject bench.
 
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below

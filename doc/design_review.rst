@@ -114,11 +114,10 @@ revision, which makes the baseline from a replica of the input device.
      - The hits bench stopped with "timestep too small" on vdd during the supply ramp (ss, 70 C,
        1.32 V) and at a hit (ss, -20 C, 1.08 V). A bench that cannot run is a failed check.
      - blocks the crossing runs
-     - Two causes were found. After a long quiet stretch ngspice took steps of up to a fiftieth
-       of the run, and the first step into a comparator edge did not converge with the kit
-       flip-flop on out, so the counting benches hold the step to 20 ns. The flip-flop sat on a
-       fixed source of its own and was clocked by out while the channel's supply ramped, so it
-       now hangs from the channel's supply source and is held in reset until the supply is up.
+     - Each stop was reproduced from its own deck. Every one tried cleared with the kit
+       flip-flop taken off out or held from toggling, so the flip-flop stays as the load of out
+       with D tied high. It hangs from the channel's supply source and is held in reset
+       until the supply is up, and the counting benches hold the step to 20 ns.
      - every counting bench at the four corners in CI, and hits, recovery and trim at every
        crossing (`make crossed`)
    * - L3
