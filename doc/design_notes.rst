@@ -186,6 +186,13 @@ Trim bench too slow
    altered on its source (no reset), the bracket is 0 V to 0.2 V in 8 steps (15 e-), and the
    strobe comes 50 ns after the operating point, about 25 s a sample at typical.
 
+Inverted comparator counted as correct
+   A planted netlist slip that swaps the comparator inputs was not caught: the comparator then
+   rests high and falls during a hit, and its rising edge on the hit's return fell in the same
+   window, so every hit still counted once. A window that starts with out high now counts as a
+   pulse that is not its own, so such a channel counts no hit and fills every empty window
+   (tests/test_pulses.py, case pulses_inverted.txt).
+
 Noise listing
    ngspice gives per-device noise totals only when the noise analysis has a points-per-summary
    argument, and `.save` before `.noise` leaves it with no data. The noise deck gives the

@@ -50,6 +50,17 @@ def test_counting_bench_case(monkeypatch, capsys):
     assert "settle_offset_mv = 0.4000" in printed
 
 
+def test_output_resting_high_is_no_count(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    pulses.main(["--file", "pulses_inverted.txt", "--hits", "0.5e-6", "2e-6", "2",
+                 "--empty", "4.5e-6", "1e-6", "5", "--window", "late", "4.5e-6", "6e-6"])
+    printed = capsys.readouterr().out
+    assert "hits_once = 0" in printed
+    assert "empty_pulses = 5" in printed
+    assert "late = 1" in printed
+
+
 def test_unsettled_baseline_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")

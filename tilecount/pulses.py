@@ -15,6 +15,12 @@ def column(waves, net):
     raise MeasureError(f"no wave of {net} in the file")
 
 
+def starts_high(time, out, spans, level):
+    """For each window, whether out is already high at its start. A comparator that rests high
+    gives a rising edge on each hit's return too, so such a window is no clean count."""
+    return [value_at(time, out, start) >= level for start, _ in spans]
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m tilecount.pulses")
     parser.add_argument("--file", default="pulses.txt", help="wrdata file in the run folder")
@@ -50,19 +56,27 @@ def main(argv=None):
             raise MeasureError(f"amp_out is {offset * 1e3:.2f} mV from vref at {when * 1e6:g} us, "
                                f"beyond {tolerance * 1e3:g} mV: the channel had not settled")
 
+    # count the windows; one that starts with out high counts as a pulse that is not its own
+    out = waves["v(out)"]
     if args.hits:
         start, period, count = args.hits
-        counts = count_in_windows(edges, windows(start, period, int(count)), end)
-        print(f"hit windows: {counts}")
-        print(f"hits_once = {sum(number == 1 for number in counts)}")
+        spans = windows(start, period, int(count))
+        counts = count_in_windows(edges, spans, end)
+        high = starts_high(time, out, spans, vdd / 2)
+        print(f"hit windows: {counts}, starting high: {sum(high)}")
+        print(f"hits_once = {sum(number == 1 and not busy for number, busy in zip(counts, high))}")
     if args.empty:
         start, period, count = args.empty
-        counts = count_in_windows(edges, windows(start, period, int(count)), end)
-        print(f"empty windows: {counts}")
-        print(f"empty_pulses = {sum(counts)}")
+        spans = windows(start, period, int(count))
+        counts = count_in_windows(edges, spans, end)
+        high = starts_high(time, out, spans, vdd / 2)
+        print(f"empty windows: {counts}, starting high: {sum(high)}")
+        print(f"empty_pulses = {sum(counts) + sum(high)}")
     for name, start, stop in args.window:
-        count, = count_in_windows(edges, [(float(start), float(stop))], end)
-        print(f"{name} = {count}")
+        span = (float(start), float(stop))
+        count, = count_in_windows(edges, [span], end)
+        busy, = starts_high(time, out, [span], vdd / 2)
+        print(f"{name} = {count + busy}")
 
 
 if __name__ == "__main__":

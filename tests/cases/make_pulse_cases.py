@@ -1,4 +1,4 @@
-"""Writes the pulse-counting cases pulses_three.txt and pulses_garbled.txt"""
+"""Writes the pulse-counting cases pulses_three.txt, pulses_inverted.txt and pulses_garbled.txt"""
 
 from pathlib import Path
 
@@ -17,6 +17,12 @@ vref = np.full_like(time, 0.6)
 with open(HERE / "pulses_three.txt", "w") as file:
     file.write(HEADER + " time v(out) v(amp_out) v(vref)\n")
     for row in zip(time, out, amp_out, vref):
+        file.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
+
+# the same three pulses from a comparator that rests high and falls during each pulse
+with open(HERE / "pulses_inverted.txt", "w") as file:
+    file.write(HEADER + " time v(out) v(amp_out) v(vref)\n")
+    for row in zip(time, 1.2 - out, amp_out, vref):
         file.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
 
 # a file with a value that is not a number and a word
