@@ -54,9 +54,9 @@ revision, which makes the baseline from a replica of the input device.
      - costs margin
      - Long narrow Krummenacher pair, comparator pair in weak inversion, a level table per
        extreme corner.
-     - levels bench (saturation margin of every stacked device) at the four corners, stretch row
-       headroom (50 mV) of signoff/tilecount.toml; least margin 16 mV to 34 mV, so the row is
-       missed and listed
+     - levels bench (saturation margin of every stacked device) at every crossing, codes 0 and
+       15, with the stretch row headroom (50 mV) of benches/crossed.toml (`make crossed`); least
+       margin 15.7 mV to 65.2 mV, so the stretch row is missed and listed
    * - R6
      - Keeping the last code that fires leaves a pixel half an LSB low on average.
      - cosmetic
@@ -180,6 +180,7 @@ revision, which makes the baseline from a replica of the input device.
      - amp_out follows vref up to the Krummenacher corner, so unfiltered string noise adds to
        the ENC.
      - cosmetic; stretch row
-     - vref passes through 200 kOhm of rppd into about 1.5 pF of MOS capacitance to vdd, a
-       corner near 0.5 MHz. The string is its own group of the noise bench.
+     - vref passes through 200 kOhm of rppd into a 10u/10u PMOS capacitor to vdd, and vth has
+       one of its own. The string is its own group of the noise bench, 162 uV of 1982 uV rms at
+       amp_out at typical (noise bench, extracted core), under 1% of the noise power.
      - noise bench, group string, at the four corners
