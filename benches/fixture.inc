@@ -9,8 +9,8 @@
 
 * supply with its decoupling
 * The rail has 0.1 Ohm, as a decoupled on-chip grid would. Through 10 Ohm each comparator edge
-* pulled vdd down by about 0.6 mV, which the amplifier turns into millivolts at amp_out, and ngspice
-* stopped with "timestep too small" at some of those edges.
+* pulled vdd down by about 0.6 mV, which the amplifier turns into millivolts at amp_out, and some
+* runs that stopped there with "timestep too small" ran through with 0.1 Ohm.
 rsup vsup vdd 0.1
 cdec vdd 0 10p
 

@@ -167,14 +167,22 @@ Time-step failures with the kit flip-flop
 Time-step failures after the replica baseline
    The stops came back in the inject bench at typical (3.02 us, later 9.02 us on the extracted
    core) and in the hits bench during the supply ramp (typical, 5.02 us; ss, -20 C, 4.48 us) and at
-   hits (ff, 70 C, 66 us; ff, -20 C, 68 us). Each stop was reproduced from the run's own deck, and
-   the deck was changed one thing at a time. Every failing run tried passed with the counter's
-   flip-flop taken off out or with its D tied high. Smaller steps, the trapezoidal method, rshunt
-   or a stiffer supply only moved the stop, or cleared one case and not the next. The last stop named a node inside the kit flip-flop. The flip-flop therefore keeps its
-   place as the load of out with D tied high, so its clock pin loads out as before and its latches
-   do not toggle. It also hangs from the channel's supply source and is held in reset until the
-   supply is up, and the counting benches hold the step to 20 ns, because a step of a fiftieth of
-   the run ahead of a comparator edge stopped the inject bench.
+   hits (ff, 70 C, 66 us; ff, -20 C, 68 us and 78 us). Each stop was reproduced from the run's own
+   deck, and the deck was changed one thing at a time. Every stop tried ran through with the
+   counter's flip-flop taken off out, while smaller steps, the trapezoidal method, rshunt or a
+   stiffer supply only moved the stop or cleared one case and not the next. Four changes together
+   let every CI bench and all but one crossing run through:
+
+   - The flip-flop keeps D tied high, so its clock pin loads out as before but its latches do not
+     toggle. A later stop named a node inside the kit cell.
+   - Its reset is held only while the supply ramps, in the hits bench. A reset edge at 6 ns
+     stopped three crossing runs.
+   - The bench rail has 0.1 Ohm instead of 10 Ohm. Three runs that stopped through 10 Ohm ran
+     through with 0.1 Ohm.
+   - The counting benches hold the step to 20 ns. A step of a fiftieth of the run ahead of a
+     comparator edge stopped the inject bench.
+
+   One crossing run still stops on the falling edge of out (signoff/pending).
 
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below

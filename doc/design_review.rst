@@ -114,10 +114,11 @@ revision, which makes the baseline from a replica of the input device.
      - The hits bench stopped with "timestep too small" on vdd during the supply ramp (ss, 70 C,
        1.32 V) and at a hit (ss, -20 C, 1.08 V). A bench that cannot run is a failed check.
      - blocks the crossing runs
-     - Each stop was reproduced from its own deck. Every one tried cleared with the kit
-       flip-flop taken off out or held from toggling, so the flip-flop stays as the load of out
-       with D tied high. It hangs from the channel's supply source and is held in reset
-       until the supply is up, and the counting benches hold the step to 20 ns.
+     - Each stop was reproduced from its own deck, and every one tried ran through with the kit
+       flip-flop taken off out. The flip-flop stays as the load of out with D tied high, hangs
+       from the channel's supply source and is held in reset only while the supply ramps. The
+       bench rail has 0.1 Ohm, and the counting benches hold the step to 20 ns. One crossing run
+       of 60 still stops and is listed.
      - every counting bench at the four corners in CI, and hits, recovery and trim at every
        crossing (`make crossed`)
    * - L3
