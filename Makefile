@@ -8,7 +8,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/tilecount.toml
 BENCH ?= inject
@@ -34,7 +34,7 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # draw one cell: its script runs in build/gds/CELL and writes ../CELL.gds
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_marks.py
 	@rm -rf build/gds/$* $@ && mkdir -p build/gds/$*
 	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }

@@ -47,19 +47,7 @@ units microns
 snap internal
 load comparator -force
 
-proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# Place a cut with 0.38 um pads on both metals
-proc via {type x y} {
-    set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
-    foreach metal [dict get $metals $type] {
-        rect $metal [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    }
-    rect $type [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Place a transistor with its active's lower left corner at x, y.
 # gate is bottom or top for the side of the gate contacts, or none.
@@ -129,19 +117,6 @@ proc gate_bar {name side x0 x1} {
 proc gate_y {name side} {
     if {$side eq "bottom"} {return [expr {[bottom $name] - 0.22}]}
     return [expr {[top $name] + 0.22}]
-}
-
-# Substrate or well tie strip with its Metal1 rail
-proc tie {diff contact x0 y0 x1 y1} {
-    rect metal1 $x0 $y0 $x1 $y1
-    rect $diff $x0 $y0 $x1 $y1
-    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
 }
 
 # Place a resistor turned so that its stripes run along x, lower left corner at x, y.
@@ -421,17 +396,6 @@ gds write ../comparator.gds
 
 # Add nSD and EXTBlock over the loads, equal to their pSD, which this Magic
 # does not write for rhigh.
-set fix [open rhigh.py w]
-puts $fix {import pya
-layout = pya.Layout()
-layout.read("../comparator.gds")
-top = layout.top_cell()
-body = pya.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-implant = pya.Region(top.begin_shapes_rec(layout.layer(14, 0))).interacting(body)
-top.shapes(layout.layer(7, 0)).insert(implant)
-top.shapes(layout.layer(111, 0)).insert(implant)
-layout.write("../comparator.gds")}
-close $fix
-exec klayout -b -r rhigh.py
+exec klayout -b -r [file join [file dirname [info script]] resistor_marks.py] -rd gds=../comparator.gds -rd kind=rhigh
 
 quit -noprompt

@@ -22,19 +22,7 @@ units microns
 snap internal
 load csa
 
-proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# Place a cut with 0.38 um pads on both metals
-proc via {type x y} {
-    set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
-    foreach metal [dict get $metals $type] {
-        rect $metal [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    }
-    rect $type [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Place a device with its active's lower left corner at x, y, or one finger of it with part.
 # Gates are contacted at the bottom only, on Metal1, so that Metal2 can cross the gate row.
@@ -84,19 +72,6 @@ proc extend {name k y} {
 # Metal1 bar over the bottom gate contacts
 proc gate_bar {y x0 x1} {
     rect metal1 $x0 [expr {$y - 0.30}] $x1 [expr {$y - 0.14}]
-}
-
-# Substrate or well tie strip with its Metal1 rail
-proc tie {diff contact x0 y0 x1 y1} {
-    rect metal1 $x0 $y0 $x1 $y1
-    rect $diff $x0 $y0 $x1 $y1
-    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
 }
 
 # Place the bottom NMOS rows: Mcasn and Mdiode beside a stack of single Mload fingers

@@ -253,19 +253,6 @@ gds write ../trim_dac.gds
 
 # Add EXTBlock over R_BL, which this Magic does not write for rppd, and pSD
 # under it to fill the notch that Magic leaves between the two heads.
-set fix [open extblock.py w]
-puts $fix {import pya
-layout = pya.Layout()
-layout.read("../trim_dac.gds")
-top = layout.top_cell()
-body = pya.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-heads = pya.Region(top.begin_shapes_rec(layout.layer(5, 0))).interacting(body)
-block = (body + heads).extents().sized(180)
-top.shapes(layout.layer(111, 0)).insert(block)
-implant = pya.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
-top.shapes(layout.layer(14, 0)).insert(implant.holes().interacting(block))
-layout.write("../trim_dac.gds")}
-close $fix
-exec klayout -b -r extblock.py
+exec klayout -b -r [file join [file dirname [info script]] resistor_marks.py] -rd gds=../trim_dac.gds -rd kind=rppd
 
 quit -noprompt
