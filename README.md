@@ -200,9 +200,10 @@ at typical), so the comparator's own edges come close to that limit on a weak su
 ## Layout
 
 The four cells of the analog core are drawn by the Magic scripts in layout/, one a cell, which place
-the kit's devices with Magic's sg13g2 generators and wire them by hand. `make gds` writes
-build/gds/CELL.gds, and the scripts of comparator and trim_dac add the EXTBlock and implant layers
-that Magic does not write for rhigh and rppd with a short KLayout step. The pictures below are made
+the kit's devices with Magic's sg13g2 generators and wire them by hand (layout/draw.tcl holds the
+few drawing helpers that the csa and comparator scripts share). `make gds` writes
+build/gds/CELL.gds. The scripts of comparator and trim_dac then add the EXTBlock and implant layers
+that Magic does not write for rhigh and rppd, with layout/resistor_marks.py in KLayout. The pictures below are made
 by `make layout/CELL.png` (layout/picture.py) and committed with the scripts.
 
 | Cell | Area | Matching |
