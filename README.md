@@ -69,8 +69,8 @@ cparasitic) on their nets.
 
 ## Results
 
-Every figure in the two tables below comes from one run of `.ci/run` in a fresh clone of commit
-2d4d964, which took 8 minutes on 8 cores and ended in `SIGNOFF OPEN` for the channel and
+Every figure in the tables below comes from one run of `.ci/run` in a fresh clone of commit
+18ec153, which took 8 minutes on 8 cores and ended in `SIGNOFF OPEN` for the channel and
 `SIGNOFF PASS` for each of the four drawn cells. The analog core (csa, krummenacher, comparator,
 trim_dac) is simulated from its extracted layout, capacitance only. bias_bank, inject_switch and
 the counter's flip-flop are simulated from their netlists, which is why signoff marks every
@@ -136,8 +136,8 @@ wiring on its preamplifier outputs. Three planted faults are checked in the same
 slips in the channel (comparator inputs swapped, Krummenacher inputs swapped), caught by the
 injected hits at typical, and an open via in the csa drawing, caught by LVS.
 
-In that CI run a trim sample took 25 s on average and 55 s at most, against the plan's 30 s, and
-a noisy run about 72 s against 60 s, as read from the file times of each run folder. These are
+In that CI run a trim sample took 24 s on average and 53 s at most, against the plan's 30 s, and
+a noisy run 70 s to 77 s against 60 s, as read from the file times of each run folder. These are
 listed in signoff/pending.
 
 ## Crossed corners
