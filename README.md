@@ -194,9 +194,9 @@ bisection to 0.08 mV (`make supplystep` at commit 4850a24, extracted core, code 
 You must therefore keep fast upward steps and noise on the channel's analog supply well below
 0.9 mV, which needs the supply decoupled close to the pixels. A slow drift is followed by the
 Krummenacher feedback, as the supply ramp of the hits bench shows. The benches feed vdd through
-0.1 Ohm with 10 pF. Through the 10 Ohm of an
-earlier bench, each comparator edge pulled vdd down by about 0.6 mV (a hand run of the inject deck
-at typical), so the comparator's own edges come close to that limit on a weak supply.
+0.1 Ohm with 10 pF. Through the 10 Ohm of an earlier bench, each comparator edge pulled vdd down by
+about 0.6 mV (a hand run of the inject deck at typical), so the comparator's own edges come close
+to that limit on a weak supply.
 
 ## Layout
 
