@@ -1,6 +1,6 @@
 comparator delay at 10 mV overdrive
 .lib cornerMOSlv.lib mos_tt
-.param vdd=1.2 baseline={vdd-0.6+0.017}
+.param vdd=1.2 offset=0.017
 .param low=-0.03 high=0.03 start=1u edge=30u stop=31u
 
 * supply and bias diodes copied from the bias bank
@@ -10,10 +10,11 @@ ibias pbias 0 1u
 xcmpbias pcmp pcmp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1
 icmp pcmp 0 1u
 
-* inn through the DAC resistor, inp through 1 kOhm
-vinn innsource 0 {baseline}
+* inn through the DAC resistor, offset above the channel baseline, inp through 1 kOhm
+.include baseline.inc
+vinn innsource baseline {offset}
 rinn innsource inn 56k
-vinp inpsource 0 pwl(0 {baseline+low} {start} {baseline+low} {start+edge} {baseline+high} {stop} {baseline+high})
+vinp inpsource baseline pwl(0 {offset+low} {start} {offset+low} {start+edge} {offset+high} {stop} {offset+high})
 rinp inpsource inp 1k
 
 xdut vdd 0 inp inn out pbias pcmp comparator

@@ -8,9 +8,9 @@ Iibn vdd ibn 1u
 Xcsa vdd vss gate gate amp_out ibn csa
 Cload amp_out vss 40f
 
-* Close the loop at DC only, with amp_out held 0.14 V below the gate.
-* In the channel vref sits about that far below the input device's VSG, and amp_out rests on vref.
-Vshift shifted amp_out 0.14
+* Close the loop at DC only, with amp_out held 0.12 V below the gate.
+* In the channel the replica string puts vref that far below in, and amp_out rests on vref.
+Vshift shifted amp_out 0.12
 Lbias shifted gate 1e9
 Cin gate drive 1
 Vdrive drive 0 DC 0 AC 1

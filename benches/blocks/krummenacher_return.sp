@@ -7,10 +7,12 @@ vsup vdd 0 {vdd}
 xbias pkrum pkrum vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
 ikrum pkrum 0 16n
 
-* input held one input-device VSG below vdd, amp_out resting on vref
-vin in 0 {vdd-0.4}
-vref vref 0 {vdd-0.6}
-vout amp_out 0 pulse({vdd-0.6} {vdd-0.5} 100n 1n 1n 10u 20u)
+* input held at rest, one input-device VSG below vdd, and amp_out resting on vref
+.include baseline.inc
+erest in_source 0 rest 0 1
+vin in in_source 0
+vref vref baseline 0
+vout amp_out baseline pulse(0 0.1 100n 1n 1n 10u 20u)
 
 xdut vdd 0 in amp_out vref pkrum krummenacher
 

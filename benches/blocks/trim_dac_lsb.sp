@@ -11,8 +11,9 @@ vrsense rsense 0 0
 firef pbias 0 vrsense 1
 xdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 
-* hold vth at vdd - 0.6 V, where the dump current goes
-vthsource vthsource 0 {vdd-0.6}
+* hold vth 5 mV above the channel baseline, where the dump current goes
+.include baseline.inc
+vthsource vthsource baseline 5m
 rvth vthsource vth 100
 
 * count from 0 to 15, one code per window, with edges through 1k
