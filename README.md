@@ -70,7 +70,7 @@ cparasitic) on their nets.
 ## Results
 
 Every figure in the tables below comes from one run of `.ci/run` in a fresh clone of commit
-18ec153, which took 8 minutes on 8 cores and ended in `SIGNOFF OPEN` for the channel and
+9066d82, which took 7 minutes on 8 cores and ended in `SIGNOFF OPEN` for the channel and
 `SIGNOFF PASS` for each of the four drawn cells. The analog core (csa, krummenacher, comparator,
 trim_dac) is simulated from its extracted layout, capacitance only. bias_bank, inject_switch and
 the counter's flip-flop are simulated from their netlists, which is why signoff marks every
@@ -126,8 +126,8 @@ LVS match for all four, rows on the extracted netlist):
 
 | Cell | Area (um2) | Row | Limit | tt 27 C 1.20 V | ss 70 C 1.08 V | ss -20 C 1.08 V | ff -20 C 1.32 V |
 |---|---|---|---|---|---|---|---|
-| csa | 848 | open-loop DC gain (dB) | at least 50 | 59.7 | 57.2 | 58.3 | 61.7 |
-| krummenacher | 1084 | return current 500 ns into a hit (nA) | 6.4 to 9.6 | 7.03 | 6.67 | 7.31 | 7.39 |
+| csa | 848 | open-loop DC gain (dB) | at least 50 | 59.6 | 57.2 | 58.3 | 61.5 |
+| krummenacher | 1084 | return current 500 ns into a hit (nA) | 6.4 to 9.6 | 6.97 | 6.57 | 7.30 | 7.34 |
 | comparator | 1095 | delay at 10 mV of overdrive (ns) | at most 20 | 12.1 | 14.0 | 13.6 | 10.2 |
 | trim_dac | 2368 | LSB of bl - vth (mV) | 1.26 to 1.54 | 1.37 | 1.34 | 1.36 | 1.43 |
 
@@ -136,8 +136,8 @@ wiring on its preamplifier outputs. Three planted faults are checked in the same
 slips in the channel (comparator inputs swapped, Krummenacher inputs swapped), caught by the
 injected hits at typical, and an open via in the csa drawing, caught by LVS.
 
-In that CI run a trim sample took 24 s on average and 53 s at most, against the plan's 30 s, and
-a noisy run 70 s to 77 s against 60 s, as read from the file times of each run folder. These are
+In that CI run a trim sample took 22 s on average and 50 s at most, against the plan's 30 s, and
+a noisy run 60 s to 70 s against 60 s, as read from the file times of each run folder. These are
 listed in signoff/pending.
 
 ## Crossed corners
@@ -273,8 +273,10 @@ while it toggled. Pulses are counted by tilecount/pulses.py as rising edges of o
 | supplystep | smallest vdd step that counts, by bisection (benches/crossed.toml) |
 
 Each drawn cell has a block bench of its own in benches/blocks, run by its configuration in
-signoff/: csa_gain.sp, krummenacher_return.sp, comparator_delay.sp and trim_dac_lsb.sp. The other
-decks in benches/blocks are hand-run (`make block`).
+signoff/: csa_gain.sp, krummenacher_return.sp, comparator_delay.sp and trim_dac_lsb.sp. They take
+the baseline from benches/blocks/baseline.inc, a copy of the input device at its current with the
+baseline 0.12 V below it, so that it follows the corner as in the channel. The other decks in
+benches/blocks are hand-run (`make block`) and still use a fixed vdd - 0.6 V.
 
 Thresholds are quoted in electrons of nominal Cinj (2.992 fF) times vinj. ngspice has no
 periodic noise analysis and its devices are silent in transient, so the ENC is an estimate from
