@@ -10,17 +10,20 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/gds/%.gds)
+OSDI := build/model/tilecount.osdi
 CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all deps netlists gds sim count block crossed deadtime supplystep pytest signoff test clean
+.PHONY: all deps netlists gds model sim count block crossed deadtime supplystep pytest signoff test clean
 
-all: netlists gds
+all: netlists gds model
 
 netlists: $(NETLISTS)
 
 gds: $(GDS)
+
+model: $(OSDI)
 
 # Python packages that the measurement scripts import
 deps:
@@ -40,12 +43,17 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_marks.py
 	  || { tail -n 20 magic.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/gds/$*/magic.log; echo "error: $* wrote no GDS"; exit 1; }
 
+# channel model for ngspice
+$(OSDI): model/tilecount.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # picture of a drawn cell, committed beside its script
 layout/%.png: build/gds/%.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # one channel bench at one corner: make sim BENCH=hits CORNER=ss_70C_1v08
-sim: netlists gds
+sim: netlists gds model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the channel's main job: injected hits counted at typical
@@ -89,11 +97,11 @@ supplystep: deps netlists gds
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists gds
+signoff: netlists gds model
 	signoff run $(CONFIG)
 
 # the whole test: measurement code, then the sign-off of every configuration
-test: pytest netlists gds
+test: pytest netlists gds model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

@@ -4,8 +4,10 @@
 set num_threads=1
 set electrons = "$&electrons_per_volt"
 set target = "$&target_electrons"
+set steps = "$&steps_per_code"
 
-* bisect the injection level at code 0, then at code 15, over 0 V to 0.2 V (0 e- to 3740 e-)
+* bisect the injection level at code 0, then at code 15, over 0 V to 0.2 V (0 e- to 3740 e-),
+* 8 steps a code unless the script that runs this deck sets bisection_steps
 * The level is altered on its source, not as a parameter, to spare a reset at each step.
 * A step that still fails after its retries leaves the last figures standing, and the script that
 * runs this deck fails the run. The operating point starts from the nodeset of trim_op.ctl.
@@ -19,7 +21,7 @@ foreach code 0 15
   end
   set low = 0
   set high = 0.2
-  repeat 8
+  repeat $steps
     let middle = ($low + $high)/2
     set level = "$&middle"
     alter vvinj dc = $level

@@ -10,6 +10,8 @@ cdet in 0 250f
 
 .param c3=0
 .param target_e=1500
+.param bisection_steps=8
+.csparam steps_per_code={bisection_steps}
 .csparam electrons_per_volt={cinj_nominal/electron}
 .csparam target_electrons={target_e}
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECK = BENCHES / "trim_search.sp"
 OFFSET_LIMIT_MV = 10
-STEPS = 16
+STEPS = 8
 BASELINE_SPREAD = 1e-3
 FIGURES = ("threshold_code0_e", "threshold_code15_e", "target_code")
 
@@ -27,8 +27,10 @@ STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|Transient op f
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error", re.I)
 
 
-def judge(log):
+def judge(log, steps=STEPS):
     """Figures of a finished search, or MeasureError for a log that shows a failure.
+
+    steps is the number of bisection steps at each of the two codes.
 
     A failed transient or operating point passes only where the deck announced a rerun of that
     step, and every step must have finished.
@@ -44,14 +46,14 @@ def judge(log):
         raise MeasureError(f"ngspice: {others[0].strip()}")
     if stopped and not retries:
         raise MeasureError(f"ngspice: {stopped[0].strip()}, and no step was rerun")
-    steps = [line.split() for line in lines if line.startswith("step:")]
-    if len(steps) != STEPS:
-        raise MeasureError(f"{len(steps)} bisection steps finished, not {STEPS}")
+    finished = [line.split() for line in lines if line.startswith("step:")]
+    if len(finished) != 2 * steps:
+        raise MeasureError(f"{len(finished)} bisection steps finished, not {2 * steps}")
 
     # The baseline before the strobe does not depend on the level, so a spread means that an
     # operating point was not found.
     try:
-        baselines = [float(words[words.index("baseline") + 1]) for words in steps]
+        baselines = [float(words[words.index("baseline") + 1]) for words in finished]
     except (ValueError, IndexError):
         raise MeasureError("a step line has no baseline") from None
     spread = max(baselines) - min(baselines)
@@ -102,23 +104,32 @@ def simulate(folder, name, extra, control):
     return log
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
+def search(folder, steps=STEPS, prefix=""):
+    """Injected thresholds at codes 0 and 15 and the target code of the circuit in the header.
 
+    The runs are named with prefix in folder. Returns the figures of judge().
+    """
     # find and check the operating point
-    log = simulate(folder, "operating_point", "", BENCHES / "trim_op.ctl")
+    log = simulate(folder, f"{prefix}operating_point", "", BENCHES / "trim_op.ctl")
     baseline = offset(log)
     print(f"amp_out - vref at the operating point: {baseline:.3f} mV")
     if abs(baseline) > OFFSET_LIMIT_MV:
         raise MeasureError(f"no true operating point: amp_out lies {baseline:.1f} mV from vref")
     cards = nodeset((folder / "operating_point.txt").read_text())
+    if steps != STEPS:
+        cards += f".param bisection_steps={steps}\n"
 
     # bisect from that operating point
-    log = simulate(folder, "bisection", cards, BENCHES / "trim_bisect.ctl")
-    found, retries = judge(log)
+    log = simulate(folder, f"{prefix}bisection", cards, BENCHES / "trim_bisect.ctl")
+    found, retries = judge(log, steps)
     print(f"retried steps: {retries}")
-    for name, value in found.items():
+    return found
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    for name, value in search(folder).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,0 +1,296 @@
+"""Channel model: block runs, parameter fit and threshold search"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from scipy.integrate import solve_ivp
+from scipy.optimize import least_squares
+
+from . import trim_search
+from .waves import MeasureError, run
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "tilecount.osdi"
+ELECTRON = 1.602177e-19
+CINJ_NOMINAL = 2.992e-15
+ELECTRONS_PER_VOLT = CINJ_NOMINAL / ELECTRON
+TRANSISTOR_STEPS = 10
+MODEL_STEPS = 12
+LEVEL_SPAN = 0.2
+
+# figures each block run must print
+BLOCK_FIGURES = {
+    "amplifier": ("baseline_mv", "vth_mv", "peak350_mv", "rise350_ns", "fall350_ns",
+                  "peak2000_mv", "rise2000_ns", "fall2000_ns", "return_ns"),
+    "comparator": ("trip_mv", "couple_share", "couple_tau_ns", "delay_2mv_ns", "delay_8mv_ns"),
+    "dac": ("level_0_mv", "step_0_mv", "step_1_mv", "step_2_mv", "step_3_mv"),
+    "inject": ("injection_ratio",),
+}
+
+# amplifier figures that the model must give: pulses just below the thresholds at codes 0 and 15,
+# and the return of a large hit
+AMPLIFIER_TARGETS = ("peak350_mv", "peak2000_mv", "rise2000_ns", "return_ns")
+
+# factor by which a fitted amplifier parameter may leave its starting value
+FIT_RANGE = 5.0
+
+# the comparator steps of benches/model/comparator.sp, in volts
+UNDERDRIVE = 5e-3
+OVERDRIVES = (2e-3, 8e-3)
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|"
+                   r"measure .* failed|out of interval", re.I | re.M)
+
+
+def read_figures(log, names):
+    """The last value printed as 'name = value' for each name; MeasureError if one is missing."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+        if not values:
+            raise MeasureError(f"no {name} in the log")
+        try:
+            value = float(values[-1])
+        except ValueError:
+            raise MeasureError(f"{name} = {values[-1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+        found[name] = value
+    return found
+
+
+def ngspice(folder, name, text):
+    """Run one deck in folder; the log's text. Any error in the log fails the run."""
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
+    failure = ERROR.search(log)
+    if failure:
+        raise MeasureError(f"{name}: {failure[0].strip()}; see {folder}/{name}.log")
+    return log
+
+
+def block_runs(folder):
+    """Figures of the four block runs, simulated from the header and netlist of the corner."""
+    found = {}
+    for block, names in BLOCK_FIGURES.items():
+        print(f"block run: {block}")
+        control = ""
+        if block == "amplifier":
+            control = f".control\n{(BLOCKS / 'amplifier.ctl').read_text()}{(BLOCKS / 'pulse.ctl').read_text()}.endc\n"
+        text = (f"* {block} block run\n"
+                f".include {os.environ['SIGNOFF_HEADER']}\n"
+                f".include {os.environ['SIGNOFF_NETLIST']}\n"
+                f".include {BLOCKS / (block + '.sp')}\n"
+                f"{control}.end\n")
+        log = ngspice(folder, f"block_{block}", text)
+        found.update(read_figures(log, names))
+    return found
+
+
+def comparator_delay(tau, vs, couple, tau_couple, underdrive, overdrive, edge=1e-9, limit=2e-6):
+    """Delay of the model comparator after a step of amp from underdrive below to overdrive above
+    its threshold, with the step's share on the threshold node; the equations of the channel model.
+    """
+    def amp(time):
+        return -underdrive + (underdrive + overdrive) * min(max(time / edge, 0.0), 1.0)
+
+    def slopes(time, values):
+        state, follow = values
+        level = amp(time)
+        drive = math.tanh((level - couple * (level - follow)) / vs)
+        return [(drive - state) / tau, (level - follow) / tau_couple]
+
+    def crossing(time, values):
+        return values[0]
+    crossing.terminal = True
+    crossing.direction = 1
+
+    start = [math.tanh(-underdrive / vs), -underdrive]
+    solution = solve_ivp(slopes, (0.0, limit), start, events=crossing, max_step=edge / 2, rtol=1e-8, atol=1e-10)
+    if not len(solution.t_events[0]):
+        return math.inf
+    return solution.t_events[0][0] - edge / 2
+
+
+def comparator_state(small_delay, large_delay, couple, tau_couple, underdrive=UNDERDRIVE, overdrives=OVERDRIVES):
+    """Time constant and input range of the integrating state from the delays (ns) at two overdrives.
+
+    The comparator run's inn carries the share of each step that the input pair couples onto it,
+    so the fit simulates the state with that share, as the model has it.
+    """
+    if not 0 < large_delay < small_delay:
+        raise MeasureError(f"delays of {small_delay:.3g} ns and {large_delay:.3g} ns do not fall with the overdrive")
+    measured = (small_delay * 1e-9, large_delay * 1e-9)
+
+    def errors(logarithms):
+        tau, vs = map(math.exp, logarithms)
+        return [comparator_delay(tau, vs, couple, tau_couple, underdrive, overdrive) / delay - 1
+                for overdrive, delay in zip(overdrives, measured)]
+
+    result = least_squares(errors, [math.log(measured[1]), math.log(5e-3)], diff_step=1e-4, xtol=1e-8)
+    final = errors(result.x)
+    if max(map(abs, final)) > 0.01:
+        raise MeasureError("no integrating state gives the comparator's delays: "
+                           + ", ".join(f"{error * 100:+.1f}%" for error in final))
+    return tuple(map(math.exp, result.x))
+
+
+def model_card(parameters):
+    """The .model line of the channel model."""
+    words = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return f".model channel tilecount_model {words}\n"
+
+
+def fixture(parameters, vdd):
+    """Model instance with the channel's sources: detector, injection, code and supply."""
+    return (f"vsup vdd 0 {vdd}\n"
+            f"{model_card(parameters)}"
+            "nchannel vdd 0 in inj vinj code0 code1 code2 code3 out channel\n"
+            "cdet in 0 250f\n"
+            ".param c0=0 c1=0 c2=0 c3=0 vinj_level=0 charge=0\n"
+            "bc0 code0 0 v={c0}*v(vdd)\n"
+            "bc1 code1 0 v={c1}*v(vdd)\n"
+            "bc2 code2 0 v={c2}*v(vdd)\n"
+            "bc3 code3 0 v={c3}*v(vdd)\n"
+            "vvinj vinj_s 0 {vinj_level}\n"
+            "rvinj vinj_s vinj 1k\n"
+            "cvinj vinj 0 10p\n"
+            f"vstrobe inj_s 0 pulse(0 {vdd} 50n 1n 1n 1u 2u 1)\n"
+            "rinj inj_s inj 100\n"
+            "cout out 0 5f\n")
+
+
+def fit_amplifier(folder, figures, parameters, vdd, tolerance=0.02):
+    """Gain, rise, return rate and linear range of the model that give the amplifier run's pulses.
+
+    The four parameters are fitted in logarithms by least squares on the relative errors of the
+    figures in AMPLIFIER_TARGETS. Every error must end within tolerance.
+    """
+    names = ("gain", "tau_rise", "return_rate", "vlin")
+    targets = {name: figures[name] for name in AMPLIFIER_TARGETS}
+    control = (BLOCKS / "amplifier_model.ctl").read_text() + (BLOCKS / "pulse.ctl").read_text()
+    trial = dict(parameters)
+
+    def errors(logarithms):
+        trial.update({name: math.exp(value) for name, value in zip(names, logarithms)})
+        text = ("* amplifier model run\n" + fixture(trial, vdd) +
+                f".param electron={ELECTRON}\n"
+                "idet in 0 pwl(0 0\n"
+                "+ 1u 0 1.001u {350*electron/10n} 1.010u {350*electron/10n} 1.011u 0\n"
+                "+ 4u 0 4.001u {2000*electron/10n} 4.010u {2000*electron/10n} 4.011u 0\n"
+                "+ 8u 0 8.001u {27800*electron/10n} 8.010u {27800*electron/10n} 8.011u 0)\n"
+                f".control\npre_osdi {OSDI}\n{control}.endc\n.end\n")
+        found = read_figures(ngspice(folder, "amplifier_model", text), targets)
+        return [found[name] / targets[name] - 1 for name in targets]
+
+    def trial_errors(logarithms):
+        # A trial far from the pulses misses some measure; it only steers the search away.
+        try:
+            return errors(logarithms)
+        except MeasureError:
+            return [10.0] * len(targets)
+
+    start = [math.log(parameters[name]) for name in names]
+    low = [value - math.log(FIT_RANGE) for value in start]
+    high = [value + math.log(FIT_RANGE) for value in start]
+    result = least_squares(trial_errors, start, bounds=(low, high), diff_step=1e-3, xtol=1e-6, ftol=1e-8, max_nfev=80)
+    final = errors(result.x)
+    print("amplifier fit, model against transistors: " +
+          ", ".join(f"{name} {error * 100:+.2f}%" for name, error in zip(targets, final)))
+    worst = max(range(len(final)), key=lambda index: abs(final[index]))
+    if abs(final[worst]) > tolerance:
+        raise MeasureError(f"the amplifier fit left {list(targets)[worst]} {final[worst] * 100:.1f}% off")
+    return dict(trial)
+
+
+def fit(folder, figures, vdd):
+    """Model parameters of the corner from the block runs' figures."""
+    couple, tau_couple = figures["couple_share"], figures["couple_tau_ns"] * 1e-9
+    tau_comp, vs_comp = comparator_state(figures["delay_2mv_ns"], figures["delay_8mv_ns"], couple, tau_couple)
+    print(f"comparator state: {tau_comp * 1e9:.2f} ns, {vs_comp * 1e3:.2f} mV")
+    start = {
+        "gain": figures["peak2000_mv"] * 1e-3 / (2000 * ELECTRON),
+        "tau_rise": figures["rise2000_ns"] * 1e-9 / 2.2,
+        "return_rate": 0.06 / (figures["return_ns"] * 1e-9),
+        "vlin": 0.08,
+    }
+    parameters = fit_amplifier(folder, figures, start, vdd)
+    parameters.update({
+        "vth": (figures["vth_mv"] - figures["baseline_mv"] + figures["level_0_mv"]) * 1e-3,
+        "voff": figures["trip_mv"] * 1e-3,
+        "step0": figures["step_0_mv"] * 1e-3,
+        "step1": figures["step_1_mv"] * 1e-3,
+        "step2": figures["step_2_mv"] * 1e-3,
+        "step3": figures["step_3_mv"] * 1e-3,
+        "couple": couple,
+        "tau_couple": tau_couple,
+        "tau_comp": tau_comp,
+        "vs_comp": vs_comp,
+        "cinj": figures["injection_ratio"] * CINJ_NOMINAL,
+    })
+    return parameters
+
+
+def thresholds(folder, parameters, vdd, codes, source="injection", steps=MODEL_STEPS, name="thresholds"):
+    """Model thresholds in electrons at each code, by bisection on the injected or detector charge.
+
+    Injected charge is counted as nominal Cinj times vinj, detector charge as the pulse's own.
+    """
+    if source == "injection":
+        detector = "idet in 0 0\n"
+        scale = ELECTRONS_PER_VOLT
+    elif source == "detector":
+        detector = "idet in 0 pulse(0 {charge*1.602177e-19/10n} 50n 1n 1n 9n 1)\n"
+        scale = 1.0
+    else:
+        raise ValueError(f"unknown charge source {source!r}")
+    control = (BLOCKS / "threshold_model.ctl").read_text()
+    settings = (f"set codes = ( {' '.join(str(code) for code in codes)} )\n"
+                f"set steps = {steps}\nset span = {LEVEL_SPAN * scale:.6g}\n"
+                f"set knob = {'vinj_level' if source == 'injection' else 'charge'}\n"
+                f"set scale = {1 / scale if source == 'injection' else 1:.9g}\n")
+    text = (f"* model thresholds\n{fixture(parameters, vdd)}{detector}"
+            f".control\npre_osdi {OSDI}\n{settings}{control}.endc\n.end\n")
+    log = ngspice(folder, name, text)
+    found = read_figures(log, [f"threshold_code{code}_e" for code in codes])
+    finished = len(re.findall(r"(?m)^step:", log))
+    if finished != steps * len(codes):
+        raise MeasureError(f"{finished} model bisection steps finished, not {steps * len(codes)}")
+    return {code: found[f"threshold_code{code}_e"] for code in codes}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print(f"model against transistors at {os.environ.get('SIGNOFF_CORNER', '?')}")
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} is missing; build it with make model")
+
+    # fit the model to the block runs
+    figures = block_runs(folder)
+    parameters = fit(folder, figures, vdd)
+    for name, value in parameters.items():
+        print(f"parameter {name} = {value:.6g}")
+
+    # same injected threshold search on the model and the transistors
+    model = thresholds(folder, parameters, vdd, (0, 15))
+    print(f"model thresholds: {model[0]:.1f} e- at code 0, {model[15]:.1f} e- at code 15")
+    transistors = trim_search.search(folder, steps=TRANSISTOR_STEPS, prefix="transistor_")
+    measured = {0: transistors["threshold_code0_e"], 15: transistors["threshold_code15_e"]}
+    print(f"transistor thresholds: {measured[0]:.1f} e- at code 0, {measured[15]:.1f} e- at code 15")
+    for code in (0, 15):
+        error = abs(model[code] / measured[code] - 1) * 100
+        print(f"threshold_error_code{code}_pct = {error:.4g}")
+
+
+if __name__ == "__main__":
+    run(main, "model bench failed")
