@@ -11,11 +11,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(DRAWN:%=build/gds/%.gds)
 OSDI := build/model/tilecount.osdi
+COSIM := build/cosim/search_cosim.vvp
 CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all deps netlists gds model sim count block crossed deadtime supplystep pytest signoff test clean
+.PHONY: all deps netlists gds model sim count block flow crossed deadtime supplystep pytest signoff test clean
 
 all: netlists gds model
 
@@ -23,7 +24,7 @@ netlists: $(NETLISTS)
 
 gds: $(GDS)
 
-model: $(OSDI)
+model: $(OSDI) $(COSIM)
 
 # Python packages that the measurement scripts import
 deps:
@@ -48,6 +49,11 @@ $(OSDI): model/tilecount.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# search logic for ngspice's d_cosim
+$(COSIM): benches/pixels/search_cosim.sv rtl/trim_search.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s search_cosim -o $@ $^
+
 # picture of a drawn cell, committed beside its script
 layout/%.png: build/gds/%.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
@@ -66,6 +72,10 @@ block: netlists
 	@cp $(SPICEINIT) build/run/$(BENCH)/.spiceinit
 	cd build/run/$(BENCH) && ngspice -b $(abspath benches/blocks/$(BENCH).sp) > run.log 2>&1; \
 	  status=$$?; grep -E ' = ' run.log; exit $$status
+
+# OpenROAD flow of the search logic and its routed timing; logs in build/flow
+flow:
+	$(PYTHON) -m tilecount.flow build/flow
 
 # every crossing of the specification's ranges, outside CI; logs in build/crossed
 crossed: deps netlists gds

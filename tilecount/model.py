@@ -78,8 +78,9 @@ def ngspice(folder, name, text):
     return log
 
 
-def block_runs(folder):
-    """Figures of the four block runs, simulated from the header and netlist of the corner."""
+def block_runs(folder, header=None):
+    """Figures of the four block runs, simulated from the header (the run's own unless given) and
+    the netlist of the corner."""
     found = {}
     for block, names in BLOCK_FIGURES.items():
         print(f"block run: {block}")
@@ -87,7 +88,7 @@ def block_runs(folder):
         if block == "amplifier":
             control = f".control\n{(BLOCKS / 'amplifier.ctl').read_text()}{(BLOCKS / 'pulse.ctl').read_text()}.endc\n"
         text = (f"* {block} block run\n"
-                f".include {os.environ['SIGNOFF_HEADER']}\n"
+                f".include {header or os.environ['SIGNOFF_HEADER']}\n"
                 f".include {os.environ['SIGNOFF_NETLIST']}\n"
                 f".include {BLOCKS / (block + '.sp')}\n"
                 f"{control}.end\n")
@@ -255,7 +256,7 @@ def thresholds(folder, parameters, vdd, codes, source="injection", steps=MODEL_S
         raise ValueError(f"unknown charge source {source!r}")
     control = (BLOCKS / "threshold_model.ctl").read_text()
     settings = (f"set codes = ( {' '.join(str(code) for code in codes)} )\n"
-                f"set steps = {steps}\nset span = {LEVEL_SPAN * scale:.6g}\n"
+                f"set steps = {steps}\nset span = {LEVEL_SPAN * ELECTRONS_PER_VOLT:.6g}\n"
                 f"set knob = {'vinj_level' if source == 'injection' else 'charge'}\n"
                 f"set scale = {1 / scale if source == 'injection' else 1:.9g}\n")
     text = (f"* model thresholds\n{fixture(parameters, vdd)}{detector}"

@@ -1,0 +1,139 @@
+"""Model pixel of one mismatch sample, trimmed by the search logic through d_cosim"""
+
+import os
+import re
+from pathlib import Path
+
+from . import model, trim_search
+from .waves import MeasureError, run
+
+ROOT = model.ROOT
+BENCH = ROOT / "benches" / "pixels"
+LOGIC = ROOT / "build" / "cosim" / "search_cosim.vvp"
+TARGET = 1500
+CODES = range(16)
+OFFSET_ROUNDS = 8
+OFFSET_TOLERANCE = 1.0
+PARTS = ("level_0_mv", "level_1_mv", "level_2_mv", "level_4_mv", "level_8_mv", "injected_peak_mv", "detector_peak_mv")
+
+# mismatch sections of the kit's corner libraries
+MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
+
+
+def nominal_header(folder):
+    """A copy of the sample's header with the corner's plain models, for the block runs.
+
+    The model's parameters of the corner come from block runs without mismatch. The pixel's own
+    offset, DAC steps and injection ratio come from the channel with the sample's mismatch.
+    """
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    plain, count = MISMATCH.subn(r"\1", text)
+    if count == 0:
+        raise MeasureError("the sample's header names no mismatch section")
+    path = folder / "nominal_header.spice"
+    path.write_text(plain)
+    return path
+
+
+def pixel_parts(folder):
+    """DAC levels and the injection ratio of the sample's own channel, in its mismatch."""
+    cards = trim_search.nodeset((folder / "operating_point.txt").read_text())
+    cards += ".param detector_current=0\nidet in 0 pulse(0 {detector_current} 50n 1n 1n 9n 1)\n"
+    log = trim_search.simulate(folder, "parts", cards, BENCH / "parts.ctl")
+    failure = model.ERROR.search(log)
+    if failure:
+        raise MeasureError(f"parts: {failure[0].strip()}")
+    return model.read_figures(log, PARTS)
+
+
+def fit_offset(folder, parameters, vdd, measured):
+    """The pixel's comparator offset that puts the model's threshold at code 0 on the transistors'.
+
+    The threshold moves almost linearly with the offset, by the inverse of the gain, so secant
+    steps converge in a few rounds.
+    """
+    parameters = dict(parameters)
+    gain = parameters["gain"] * model.ELECTRON * parameters["cinj"] / model.CINJ_NOMINAL
+    points = []
+    for round_number in range(OFFSET_ROUNDS):
+        found = model.thresholds(folder, parameters, vdd, (0,), name="offset")[0]
+        error = found - measured
+        if abs(error) < OFFSET_TOLERANCE:
+            print(f"offset fit after {round_number + 1} rounds: {parameters['voff'] * 1e3:.3f} mV")
+            return parameters
+        points.append((parameters["voff"], found))
+        if len(points) > 1 and points[-1][1] != points[-2][1]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        else:
+            slope = 1 / gain
+        parameters["voff"] -= error / slope
+    raise MeasureError(f"the offset fit left the model {error:.1f} e- from the transistors at code 0")
+
+
+def search(folder, parameters, vdd, charge):
+    """Code that trim_search.sv finds on the model pixel, with charge (e-) injected at each step."""
+    level = charge / model.ELECTRONS_PER_VOLT
+    text = ("* threshold search on the model pixel\n"
+            f"{model.model_card(parameters)}"
+            f".model search_logic d_cosim simulation=\"ivlng\" sim_args=[\"{LOGIC}\"] delay=100p\n"
+            f".param vdd={vdd}\n"
+            f"{(BENCH / 'search.cir').read_text()}"
+            f"vvinj vinj_s 0 {level:.9g}\n"
+            f".control\npre_osdi {model.OSDI}\n{(BENCH / 'search.ctl').read_text()}.endc\n.end\n")
+    log = model.ngspice(folder, "search", text)
+    found = model.read_figures(log, ("code", "finished_us"))
+    code = found["code"]
+    if code != int(code) or not 0 <= code <= 15:
+        raise MeasureError(f"the search ended on {code}, not a code")
+    return int(code)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print(f"model pixel at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    for path in (model.OSDI, LOGIC):
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing; build it with make model")
+
+    # fit the corner's model to nominal block runs
+    figures = model.block_runs(folder, header=nominal_header(folder))
+    corner = model.fit(folder, figures, vdd)
+    nominal = model.thresholds(folder, corner, vdd, (0, 15), name="nominal")
+    lsb = (nominal[15] - nominal[0]) / 15
+    print(f"corner model: {nominal[0]:.1f} e- at code 0, {nominal[15]:.1f} e- at code 15, LSB {lsb:.1f} e-")
+
+    # measure the sample's own channel
+    transistors = trim_search.search(folder, steps=model.TRANSISTOR_STEPS, prefix="transistor_")
+    parts = pixel_parts(folder)
+    ratio = (parts["injected_peak_mv"] / parts["detector_peak_mv"])
+    print(f"transistor thresholds: {transistors['threshold_code0_e']:.1f} e- at code 0, "
+          f"{transistors['threshold_code15_e']:.1f} e- at code 15, injection ratio {ratio:.4f}")
+
+    # build the model pixel
+    pixel = dict(corner)
+    pixel["cinj"] = ratio * model.CINJ_NOMINAL
+    pixel["vth"] = corner["vth"] - figures["level_0_mv"] * 1e-3 + parts["level_0_mv"] * 1e-3
+    for bit in range(4):
+        pixel[f"step{bit}"] = (parts[f"level_{2 ** bit}_mv"] - parts["level_0_mv"]) * 1e-3
+    pixel = fit_offset(folder, pixel, vdd, transistors["threshold_code0_e"])
+    check = model.thresholds(folder, pixel, vdd, (15,), name="check")[15]
+    print(f"model pixel at code 15: {check:.1f} e- against {transistors['threshold_code15_e']:.1f} e- "
+          f"({(check / transistors['threshold_code15_e'] - 1) * 100:+.1f}%)")
+
+    # search with 1500 e- and half an LSB, and sweep every code
+    found = search(folder, pixel, vdd, TARGET + lsb / 2)
+    swept = model.thresholds(folder, pixel, vdd, CODES, name="sweep")
+    nearest = min(CODES, key=lambda code: abs(swept[code] - TARGET))
+    print(f"search code {found}, nearest code {nearest} "
+          f"({swept[nearest]:.1f} e- injected; {swept[found]:.1f} e- at the search code)")
+
+    # thresholds in detector charge
+    detector = model.thresholds(folder, pixel, vdd, sorted({found, 8}), source="detector", name="detector")
+    print(f"trimmed_threshold_e = {detector[found]:.6g}")
+    print(f"untrimmed_threshold_e = {detector[8]:.6g}")
+    print(f"search_error_lsb = {abs(found - nearest)}")
+
+
+if __name__ == "__main__":
+    run(main, "pixels bench failed")
