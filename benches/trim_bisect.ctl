@@ -85,6 +85,12 @@ end
 * code at which the threshold reaches the target, by linear interpolation
 let threshold_code0_e = $threshold_0
 let threshold_code15_e = $threshold_15
-let target_code = 15*($target - threshold_code0_e)/(threshold_code15_e - threshold_code0_e)
-print threshold_code0_e threshold_code15_e target_code
+* A channel whose threshold does not move with the code has no target code.
+print threshold_code0_e threshold_code15_e
+if threshold_code15_e = threshold_code0_e
+  echo "target_code = nan"
+else
+  let target_code = 15*($target - threshold_code0_e)/(threshold_code15_e - threshold_code0_e)
+  print target_code
+end
 .endc
