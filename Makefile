@@ -16,7 +16,7 @@ CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all deps netlists gds model sim count block flow crossed deadtime supplystep pytest signoff test clean
+.PHONY: all deps netlists gds model sim count block flow crossed deadtime supplystep schematic plots pytest signoff test clean
 
 all: netlists gds model
 
@@ -103,6 +103,17 @@ supplystep: deps netlists gds
 	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
 	  signoff sim benches/crossed.toml supplystep --corner $$corner --out build/supplystep/$$corner | tee build/supplystep/$$corner.txt; \
 	done
+
+# channel benches on the schematic of every cell at the four corners, outside CI; logs in build/schematic
+schematic: deps netlists model
+	benches/schematic.sh
+
+# datasheet plots from a sign-off run of the channel and the dead-time runs, outside CI:
+# make plots SPEC=build/signoff/tilecount/spec after make signoff and make deadtime
+SPEC ?= build/signoff/tilecount/spec
+plots: deps
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py --spec $(SPEC) --deadtime build/deadtime --out doc/plots
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -205,3 +205,35 @@ Noise listing
    ngspice gives per-device noise totals only when the noise analysis has a points-per-summary
    argument, and `.save` before `.noise` leaves it with no data. The noise deck gives the
    argument and saves nothing.
+
+Model and search
+----------------
+
+The model bench (tilecount/model.py) was run at each locked corner with `signoff sim` on the
+commit that changed it. Thresholds are injected, in electrons of nominal Cinj, at codes 0 and 15.
+
+Model fit on a large hit
+   The first fit took the gain, rise, return rate and linear range from the 1000 e- peak, the
+   2500 e- rise and fall and the 27800 e- return. Matching the large return forced V_lin down to
+   24 mV, so the model's 2500 e- peak rose to 32.3 mV against the transistors' 27.2 mV, and the
+   threshold at code 15 sat 13.9% low at typical (code 0, 1.3%). The fit now matches the peaks of
+   two small hits, and the large hit sets only the return rate.
+
+Gain of the amplifier run 9% above the channel's
+   With the 1000 e- and 2500 e- peaks matched, the model's thresholds still sat low at every
+   corner, 14.6% and 12.7% at ss, -20 C. In the amplifier run, inn sat 40 mV above vth to keep
+   the comparator quiet. Its input pair then carried the whole tail current, the tail followed
+   amp_out, and the pair loaded amp_out less than in the channel, where the pair sits near
+   balance. The run gave 10.8 uV/e- at ss, -20 C against 9.85 uV/e- in the channel. The amplifier
+   run now holds inn at the code-0 threshold for a 350 e- hit and at the code-15 threshold for a
+   2000 e- hit, each below its threshold, and gives the channel's gain within 0.3%.
+
+Threshold node pushed by the input pair
+   A fast step on inp moves inn (bl) by about 10% of the step through the pair's tail, and R_BL
+   drains it in 30 ns to 60 ns. The transistor threshold therefore rises with the pulse, by more
+   at code 15 than at code 0, and the comparator's delay after a 25 mV underdrive is twice that
+   after 5 mV (68.7 ns against 23.7 ns at 2 mV overdrive, typical). One integrating state with a
+   tanh input cannot give both. The model now adds couple x (amp - lowpass(amp)) to its
+   threshold, with the share and time constant taken from a 20 mV step in the comparator run,
+   and its comparator state is fitted from the delays with that term in place. The model's
+   thresholds then lie within 1.2% to 5.3% of the transistors' at the four corners.

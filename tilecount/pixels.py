@@ -12,7 +12,7 @@ BENCH = ROOT / "benches" / "pixels"
 LOGIC = ROOT / "build" / "cosim" / "search_cosim.vvp"
 TARGET = 1500
 CODES = range(16)
-OFFSET_ROUNDS = 8
+OFFSET_ROUNDS = 12
 OFFSET_TOLERANCE = 1.0
 PARTS = ("level_0_mv", "level_1_mv", "level_2_mv", "level_4_mv", "level_8_mv", "injected_peak_mv", "detector_peak_mv")
 
@@ -46,28 +46,37 @@ def pixel_parts(folder):
     return model.read_figures(log, PARTS)
 
 
-def fit_offset(folder, parameters, vdd, measured):
+def fit_offset(folder, parameters, vdd, measured, volts_per_electron):
     """The pixel's comparator offset that puts the model's threshold at code 0 on the transistors'.
 
-    The threshold moves almost linearly with the offset, by the inverse of the gain, so secant
-    steps converge in a few rounds.
+    The threshold moves almost linearly with the offset, by the inverse of the peak gain, so steps
+    of that slope bracket the target quickly, and false position inside the bracket closes it.
     """
     parameters = dict(parameters)
-    gain = parameters["gain"] * model.ELECTRON * parameters["cinj"] / model.CINJ_NOMINAL
-    points = []
+
+    def threshold(offset):
+        parameters["voff"] = offset
+        return model.thresholds(folder, parameters, vdd, (0,), name="offset")[0]
+
+    offset = parameters["voff"]
+    found = threshold(offset)
+    below = above = None
     for round_number in range(OFFSET_ROUNDS):
-        found = model.thresholds(folder, parameters, vdd, (0,), name="offset")[0]
         error = found - measured
         if abs(error) < OFFSET_TOLERANCE:
-            print(f"offset fit after {round_number + 1} rounds: {parameters['voff'] * 1e3:.3f} mV")
+            print(f"offset fit after {round_number + 1} rounds: {offset * 1e3:.3f} mV")
             return parameters
-        points.append((parameters["voff"], found))
-        if len(points) > 1 and points[-1][1] != points[-2][1]:
-            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        if error > 0:
+            above = (offset, found)
         else:
-            slope = 1 / gain
-        parameters["voff"] -= error / slope
-    raise MeasureError(f"the offset fit left the model {error:.1f} e- from the transistors at code 0")
+            below = (offset, found)
+        if below and above:
+            share = (measured - below[1]) / (above[1] - below[1])
+            offset = below[0] + min(max(share, 0.1), 0.9) * (above[0] - below[0])
+        else:
+            offset -= error * volts_per_electron
+        found = threshold(offset)
+    raise MeasureError(f"the offset fit left the model {found - measured:.1f} e- from the transistors at code 0")
 
 
 def search(folder, parameters, vdd, charge):
@@ -116,7 +125,8 @@ def main():
     pixel["vth"] = corner["vth"] - figures["level_0_mv"] * 1e-3 + parts["level_0_mv"] * 1e-3
     for bit in range(4):
         pixel[f"step{bit}"] = (parts[f"level_{2 ** bit}_mv"] - parts["level_0_mv"]) * 1e-3
-    pixel = fit_offset(folder, pixel, vdd, transistors["threshold_code0_e"])
+    volts_per_electron = figures["peak2000_mv"] * 1e-3 / 2000 * ratio
+    pixel = fit_offset(folder, pixel, vdd, transistors["threshold_code0_e"], volts_per_electron)
     check = model.thresholds(folder, pixel, vdd, (15,), name="check")[15]
     print(f"model pixel at code 15: {check:.1f} e- against {transistors['threshold_code15_e']:.1f} e- "
           f"({(check / transistors['threshold_code15_e'] - 1) * 100:+.1f}%)")
