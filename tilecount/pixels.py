@@ -4,6 +4,8 @@ import os
 import re
 from pathlib import Path
 
+from scipy.optimize import brentq
+
 from . import model, trim_search
 from .waves import MeasureError, run
 
@@ -12,7 +14,7 @@ BENCH = ROOT / "benches" / "pixels"
 LOGIC = ROOT / "build" / "cosim" / "search_cosim.vvp"
 TARGET = 1500
 CODES = range(16)
-OFFSET_ROUNDS = 12
+OFFSET_ROUNDS = 8
 OFFSET_TOLERANCE = 1.0
 PARTS = ("level_0_mv", "level_1_mv", "level_2_mv", "level_4_mv", "level_8_mv", "injected_peak_mv", "detector_peak_mv")
 
@@ -50,33 +52,44 @@ def fit_offset(folder, parameters, vdd, measured, volts_per_electron):
     """The pixel's comparator offset that puts the model's threshold at code 0 on the transistors'.
 
     The threshold moves almost linearly with the offset, by the inverse of the peak gain, so steps
-    of that slope bracket the target quickly, and false position inside the bracket closes it.
+    of that slope bracket the target quickly, and Brent's method closes the bracket.
     """
     parameters = dict(parameters)
 
-    def threshold(offset):
+    def error(offset):
         parameters["voff"] = offset
-        return model.thresholds(folder, parameters, vdd, (0,), name="offset")[0]
+        return model.thresholds(folder, parameters, vdd, (0,), name="offset")[0] - measured
 
+    # bracket the target
     offset = parameters["voff"]
-    found = threshold(offset)
-    below = above = None
+    found = error(offset)
+    step = -found * volts_per_electron
     for round_number in range(OFFSET_ROUNDS):
-        error = found - measured
-        if abs(error) < OFFSET_TOLERANCE:
-            print(f"offset fit after {round_number + 1} rounds: {offset * 1e3:.3f} mV")
+        if abs(found) < OFFSET_TOLERANCE:
             return parameters
-        if error > 0:
-            above = (offset, found)
-        else:
-            below = (offset, found)
-        if below and above:
-            share = (measured - below[1]) / (above[1] - below[1])
-            offset = below[0] + min(max(share, 0.1), 0.9) * (above[0] - below[0])
-        else:
-            offset -= error * volts_per_electron
-        found = threshold(offset)
-    raise MeasureError(f"the offset fit left the model {found - measured:.1f} e- from the transistors at code 0")
+        other = offset + step
+        beyond = error(other)
+        if (beyond > 0) != (found > 0):
+            break
+        offset, found, step = other, beyond, 2 * step
+    else:
+        raise MeasureError(f"the offset fit left the model {found:.1f} e- from the transistors at code 0")
+
+    # close it
+    tolerance = OFFSET_TOLERANCE * volts_per_electron / 4
+    offset = brentq(error, min(offset, other), max(offset, other), xtol=tolerance, maxiter=4 * OFFSET_ROUNDS)
+    left = error(offset)
+    if abs(left) > OFFSET_TOLERANCE:
+        raise MeasureError(f"the offset fit left the model {left:.1f} e- from the transistors at code 0")
+    print(f"offset fit: {offset * 1e3:.3f} mV")
+    return parameters
+
+
+def nearest_code(swept, target=TARGET):
+    """The code whose threshold lies nearest the target, the lower code on a tie."""
+    if sorted(swept) != list(CODES):
+        raise MeasureError(f"the sweep has codes {sorted(swept)}, not 0 to 15")
+    return min(CODES, key=lambda code: (abs(swept[code] - target), code))
 
 
 def search(folder, parameters, vdd, charge):
@@ -134,7 +147,7 @@ def main():
     # search with 1500 e- and half an LSB, and sweep every code
     found = search(folder, pixel, vdd, TARGET + lsb / 2)
     swept = model.thresholds(folder, pixel, vdd, CODES, name="sweep")
-    nearest = min(CODES, key=lambda code: abs(swept[code] - TARGET))
+    nearest = nearest_code(swept)
     print(f"search code {found}, nearest code {nearest} "
           f"({swept[nearest]:.1f} e- injected; {swept[found]:.1f} e- at the search code)")
 

@@ -1,0 +1,45 @@
+"""Channel model fit"""
+
+import pytest
+
+from tilecount import model
+from tilecount.waves import MeasureError
+
+
+def test_figures_are_read_from_the_last_print():
+    log = "peak350_mv = 3.1\nrise2000_ns = 40\npeak350_mv = 3.4\n"
+    assert model.read_figures(log, ["peak350_mv", "rise2000_ns"]) == {"peak350_mv": 3.4, "rise2000_ns": 40.0}
+
+
+@pytest.mark.parametrize("log", ["rise2000_ns = 40\n", "peak350_mv = fast\nrise2000_ns = 40\n",
+                                 "peak350_mv = nan\nrise2000_ns = 40\n"])
+def test_missing_or_garbled_figure_fails(log):
+    with pytest.raises(MeasureError):
+        model.read_figures(log, ["peak350_mv", "rise2000_ns"])
+
+
+def test_comparator_state_gives_back_its_own_delays():
+    tau, vs, couple, tau_couple = 18e-9, 5e-3, 0.1, 40e-9
+    small, large = (model.comparator_delay(tau, vs, couple, tau_couple, model.UNDERDRIVE, overdrive) * 1e9
+                    for overdrive in model.OVERDRIVES)
+    assert small > 1.5 * large
+    found_tau, found_vs = model.comparator_state(small, large, couple, tau_couple)
+    assert found_tau == pytest.approx(tau, rel=0.02)
+    assert found_vs == pytest.approx(vs, rel=0.02)
+
+
+def test_slower_comparator_gives_a_longer_state():
+    fast = model.comparator_state(20.0, 10.0, 0.0, 40e-9)
+    slow = model.comparator_state(40.0, 20.0, 0.0, 40e-9)
+    assert slow[0] == pytest.approx(2 * fast[0], rel=0.05)
+    assert slow[1] == pytest.approx(fast[1], rel=0.05)
+
+
+def test_delays_in_the_wrong_order_fail():
+    with pytest.raises(MeasureError):
+        model.comparator_state(10.0, 20.0, 0.1, 40e-9)
+
+
+def test_model_card_lists_every_parameter():
+    card = model.model_card({"gain": 1.2e14, "vth": 5e-3})
+    assert card == ".model channel tilecount_model gain=1.2e+14 vth=0.005\n"
