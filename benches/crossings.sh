@@ -33,15 +33,6 @@ printf '%s\n' "${crossings[@]}" | xargs -P "${JOBS:-6}" -I{} bash -c '
   signoff sim "$config" "$bench" --corner "$@" --out "$out/$name" '"$*"' > "$out/$name.txt" 2>&1
   echo "$name: exit $?"' | sort
 
-# print each crossing's figures; a run that stopped or printed no figure fails
-failed=0
-for log in "$out"/*.txt; do
-  if grep -qE "not measured|gave no value|exited with|ngspice: |error:" "$log" || ! grep -qE "^$bench .*=" "$log"; then
-    echo "$(basename "$log" .txt): FAILED"
-    grep -E "ngspice: |exited with|error:" "$log" | head -n 2
-    failed=1
-  else
-    grep -E "^$bench " "$log"
-  fi
-done
-exit $failed
+# print each run's figures; a run that stopped or printed none fails
+source "$(dirname "$0")/report.sh"
+report_runs "$out" "^$bench .*="

@@ -25,15 +25,6 @@ printf '%s\n' "${runs[@]}" | xargs -P "${JOBS:-4}" -I{} bash -c '
   signoff sim "$config" "$1" --corner "$2" "${@:3}" --schematic --out "$out/$name" > "$out/$name.txt" 2>&1
   echo "$name: exit $?"' | sort
 
-# print each run's rows; a run that stopped or printed no row fails
-failed=0
-for log in "$out"/*.txt; do
-  if grep -qE "not measured|gave no value|exited with|ngspice: |error:" "$log" || ! grep -qE "^row " "$log"; then
-    echo "$(basename "$log" .txt): FAILED"
-    grep -E "ngspice: |exited with|error:" "$log" | head -n 2
-    failed=1
-  else
-    grep -E "^row " "$log"
-  fi
-done
-exit $failed
+# print each run's figures; a run that stopped or printed none fails
+source "$(dirname "$0")/report.sh"
+report_runs "$out" "^row "

@@ -237,3 +237,18 @@ Threshold node pushed by the input pair
    threshold, with the share and time constant taken from a 20 mV step in the comparator run,
    and its comparator state is fitted from the delays with that term in place. The model's
    thresholds then lie within 1.2% to 5.3% of the transistors' at the four corners.
+
+Offset fit of a pixel near zero threshold
+   In one sample at ss, 70 C the transistors' threshold at code 0 was 45.6 e-. The secant fit of
+   the pixel's offset started from a slope of 1/G, 2.5 times too shallow against the peak gain,
+   so its first step drove the model below zero threshold, where the comparator fires without a
+   hit, and the fit ended 59.7 e- off (`signoff sim` pixels, 20 samples, commit e2b3b0f). The fit
+   now steps by the peak gain of the amplifier run until it brackets the target and closes the
+   bracket with Brent's method (tests/test_pixels.py, a threshold with a floor).
+
+Fault run stopped by a flat threshold
+   The first planted model fault, comparator inn on vth, made the threshold the same at codes 0
+   and 15, and the trim bisection then stopped on a division by zero while computing the target
+   code, so the fault crashed the bench instead of failing its row. The bisection now prints
+   target_code = nan for a threshold that does not move, which the trim row reports as a failure,
+   and the model bench reads only the thresholds (447.8% off at code 15, typical).

@@ -26,28 +26,33 @@ revision, which makes the baseline from a replica of the input device.
      - The bench makes iref as 0.4 V over a kit rppd, so I_LSB x R_BL does not follow the
        resistor corner. Thresholds are injected through the channel's own Cinj, so Cinj/Cf
        cancels the capacitor corner. Offsets sized for 1.7 mV rms, LSB 1.0 mV.
-     - trim bench, 20 samples at each of the four corners (row trim_range)
+     - trim bench, 20 samples at each of the four corners (row trim_range, CI run of 16db643)
    * - R2
      - A Krummenacher return of 75 ns against a 12 ns rise cuts the peak to about 0.7 of Q/Cf,
        so the LSB in electrons grows and LSB/sqrt(12) nears the 60 e- dispersion limit at ss.
      - costs margin
      - Peak gain budgeted with the ballistic deficit, V_lin of 80 mV or more from a long narrow
        pair (tau_f of 100 ns or more), tau_r of 12 ns or less.
-     - noise bench prints the peak charge gain at every corner (gain_uv_per_e); the model's
-       extraction of G, tau_r and V_lin is not built yet
+     - noise bench prints the peak charge gain at every corner (gain_uv_per_e); the model bench
+       fits G, tau_r, the return rate and V_lin to amplifier block runs at the four corners (CI
+       run of 16db643)
    * - R3
      - A static comparator in the model misses the overdrive-time need of a continuous-time
        comparator, so at code 0 the model's threshold sits 16% to 64% low.
      - blocks model_threshold_code0
      - The model gets one integrating comparator state fitted from the delay at two overdrives.
-     - not covered yet: the model is not built (signoff/pending)
+       Runs of the model showed a second cause, the input pair pushing amp_out onto bl, which
+       the model now carries as a coupling term (doc/design_notes.rst).
+     - model bench, rows model_threshold_code0 and model_threshold_code15 at the four corners
+       (CI run of 16db643)
    * - R4
      - After a supply ramp, `in` charges at 16 nA or less and the empty filter capacitor holds
        amp_out low for tens of us, so early hits give no pulse.
      - blocks hits_once unless the bench waits
      - The hits bench ramps the supply, settles for 50 us and fails when amp_out is not within
        1 mV of vref at the first hit.
-     - hits bench at the four corners (rows hits_once, hits_empty), its settle check
+     - hits bench at the four corners (rows hits_once, hits_empty), its settle check (CI run of
+       16db643)
    * - R5
      - All PMOS stacks hang from vdd with vref at vdd - 0.6 V, so the Krummenacher source
        device and the comparator tail run short of headroom at hot, fast and cold, slow corners.
@@ -55,31 +60,36 @@ revision, which makes the baseline from a replica of the input device.
      - Long narrow Krummenacher pair, comparator pair in weak inversion, a level table per
        extreme corner.
      - levels bench (saturation margin of every stacked device) at every crossing, codes 0 and
-       15, with the stretch row headroom (50 mV) of benches/crossed.toml (`make crossed`); least
+       15, with the stretch row headroom (50 mV) of benches/crossed.toml (`make crossed` at commit 4850a24); least
        margin 15.7 mV to 65.2 mV, so the stretch row is missed and listed
    * - R6
      - Keeping the last code that fires leaves a pixel half an LSB low on average.
      - cosmetic
      - The search injects 1500 e- plus half an LSB.
-     - not covered yet: the search logic is not built (signoff/pending)
+     - logic bench case of a pixel with 1420 e- at code 7 and 1510 e- at code 8, which must end
+       on code 8 (tests/logic/trim_search_tb.sv); pixels bench, row search_against_sweep at the
+       four corners (CI run of 16db643)
    * - R7
      - The ENC budget left out the Krummenacher noise, which is 70 e- to 90 e- whatever
        ikrum is.
      - costs margin
      - ENC budget of 150 e- typical and 180 e- worst.
-     - noise bench at the four corners, with the input device, load and Krummenacher groups
-       printed
+     - noise bench at the four corners, with the csa, Krummenacher, string, bias and comparator
+       groups printed (CI run of 16db643)
    * - R8
      - A 2 fF Cinj is below the smallest cap_cmim.
      - cosmetic
      - Cinj of 3 fF.
-     - inject_switch schematic (Cinj of 3 fF); DRC once drawn
+     - inject_switch schematic (Cinj of 3 fF; not drawn, so no DRC yet); the pixels bench
+       takes each sample's injection ratio, Cinj mismatch included, from its own channel (CI run
+       of 16db643)
    * - R9
      - The locked rows fit 30 minutes of CI only if each trim transient stays under 2 s and no
        fault lands on a 20-sample row.
      - costs CI time
      - Per-run limits, and the model fault aims at the model bench.
-     - CI time recorded in the README with each run
+     - CI time recorded in the datasheet with each run; the per-run budget is missed by the
+       trim, noisy and pixels benches and listed in signoff/pending (bench_time)
    * - R10
      - The comparator has no hysteresis. Amplifier noise of about 1.65 mV rms on the slow
        return through the threshold (0.16 mV/ns) can fire it again just after out falls, so one
@@ -89,7 +99,7 @@ revision, which makes the baseline from a replica of the input device.
        100 ns after out falls. A static hysteresis was tried first and dropped, because its
        release point fell below the baseline at code 0.
      - noisy bench (rows noisy_hits_once and noisy_empty of signoff/tilecount.toml): hits with a
-       seeded noise source scaled to the .noise result, at the four corners
+       seeded noise source scaled to the .noise result, at the four corners (CI run of 16db643)
    * - R11
      - The crossing of fast process and 70 C is not among the locked corners. There the
        Krummenacher source device is left with about 0.10 V of VSD, and a larger shift puts it
@@ -100,7 +110,7 @@ revision, which makes the baseline from a replica of the input device.
        70 C, and amp_out rests within 0.5 mV of vref there.
      - rows hits_once_fast_hot, hits_empty_fast_hot, recovery_big_fast_hot,
        recovery_next_fast_hot and trim_range_fast_hot of signoff/tilecount.toml (ff, 70 C, both
-       supplies); `make crossed`
+       supplies, CI run of 16db643); `make crossed` at commit 4850a24
    * - L1
      - At ff and 70 C, at both supplies, the input device needs only about 0.30 V of VSG, so
        with vref fixed at vdd - 0.6 V the Krummenacher source device runs into triode, amp_out
@@ -109,7 +119,8 @@ revision, which makes the baseline from a replica of the input device.
      - bias_bank makes vref and vth from a replica string: a PMOS diode at the input device's
        length and current density, two rppd resistors and an NMOS sink, so vdd - vref tracks the
        input device's VSG plus about 0.12 V and vth - vref is a corner-free I R of 5 mV.
-     - the five fast-and-hot rows of signoff/tilecount.toml; `make crossed`
+     - the five fast-and-hot rows of signoff/tilecount.toml (CI run of 16db643); `make crossed` at
+       commit 4850a24
    * - L2
      - The hits bench stopped with "timestep too small" on vdd during the supply ramp (ss, 70 C,
        1.32 V) and at a hit (ss, -20 C, 1.08 V). A bench that cannot run is a failed check.
@@ -119,8 +130,8 @@ revision, which makes the baseline from a replica of the input device.
        from the channel's supply source and is held in reset only while the supply ramps. The
        bench rail has 0.1 Ohm, and the counting benches hold the step to 20 ns. One crossing run
        of 60 still stops and is listed.
-     - every counting bench at the four corners in CI, and hits, recovery and trim at every
-       crossing (`make crossed`)
+     - every counting bench at the four corners (CI run of 16db643), and hits, recovery and trim
+       at every crossing (`make crossed` at commit 4850a24)
    * - L3
      - After 83400 e- (three times 27800 e-) a 3500 e- hit 1 us later gave no pulse, and the
        Krummenacher filter capacitor left about 18 mV of undershoot.
@@ -129,14 +140,14 @@ revision, which makes the baseline from a replica of the input device.
        C_F cut to 0.5 pF. The undershoot 1 us after 27800 e- fell from about 6 mV to 0.4 mV
        to 1.8 mV.
      - `make deadtime` (dead time after 27800 e-, 55600 e- and 83400 e- at the locked corners and
-       at ff, 70 C), table in the README
+       at ff, 70 C, at commit 4850a24), table in the datasheet
    * - L4
      - A vdd step of 1 mV with a 1 ns edge moves amp_out by about 20 mV and gives a count,
        because `in` is held by the detector while the input device's source follows vdd.
      - condition of use; no locked row
      - No circuit change. The smallest step that counts is measured at every locked corner and
-       stated in the README as a limit on the analog supply.
-     - `make supplystep`, table in the README
+       stated in the datasheet as a limit on the analog supply.
+     - `make supplystep` at commit 4850a24, table in the datasheet
    * - L5
      - With passives crossed against the transistors, the comparator tail kept 2.5 mV to 3.0 mV
        at ss, -20 C with res and cap bcs, and the Krummenacher source device was 111 mV into
@@ -144,22 +155,24 @@ revision, which makes the baseline from a replica of the input device.
      - blocks the crossing runs
      - The comparator tail is a wide 60u/1u device on a diode of its own (pcmp) with a low
        VDSAT, and the input pair is 28u/1u. The replica baseline mends the source device.
-     - levels, hits, recovery and trim at ss_m20C_bcs and ff_70C_wcs (`make crossed`)
+     - levels, hits, recovery and trim at ss_m20C_bcs and ff_70C_wcs (`make crossed` at commit
+       4850a24)
    * - RV1
      - With the DAC units dumping to vss, the string below vth carries up to 375 nA less at
        code 15, so vref falls by about 60 mV and the Krummenacher and comparator tails lose their
        margin at high codes.
      - blocks recovery_next for pixels trimmed high
      - Every unit steers its current into bl or into vth, never to vss.
-     - levels at codes 0 and 15 and recovery at code 15 at every crossing (`make crossed`); the
+     - levels at codes 0 and 15 and recovery at code 15 at every crossing (`make crossed` at
+       commit 4850a24); the
        Krummenacher margins are the same at both codes
    * - RV2
      - vref moved with the code, so every trial code of the search changed the Krummenacher
        operating point and left a slow baseline error.
      - costs search accuracy
      - Removed with RV1.
-     - trim bench thresholds at codes 0 and 15; the search against the brute-force sweep waits
-       for the search logic
+     - trim bench thresholds at codes 0 and 15; pixels bench, row search_against_sweep (CI run
+       of 16db643)
    * - RV3
      - The headroom table left out bl, up to 29 mV above vref at code 15, and the tracking
        error of the pair's VSG, so the comparator and Krummenacher tails kept less than 0.1 V.
@@ -169,14 +182,14 @@ revision, which makes the baseline from a replica of the input device.
        Krummenacher tail and source VSD equals VSG_in, about 0.31 V at ff and 70 C, so both
        cannot keep 50 mV above VDSAT there.
      - levels at codes 0 and 15 at every crossing; the stretch row headroom of
-       benches/crossed.toml
+       benches/crossed.toml (`make crossed` at commit 4850a24)
    * - RV4
      - With the baseline at VSG_in + 0.12 V below vdd, the amplifier's upward swing at ff and
        70 C is about 0.25 V, so a 27800 e- hit clips and must leave triode before the next hit.
      - costs margin on recovery_next
      - No change needed: the swing of a 27800 e- hit is 251 mV to 255 mV at ff and 70 C and
        the 3500 e- hit 1 us later gives its own pulse.
-     - rows recovery_big_fast_hot and recovery_next_fast_hot
+     - rows recovery_big_fast_hot and recovery_next_fast_hot (CI run of 16db643)
    * - RV5
      - amp_out follows vref up to the Krummenacher corner, so unfiltered string noise adds to
        the ENC.
@@ -184,4 +197,4 @@ revision, which makes the baseline from a replica of the input device.
      - vref passes through 200 kOhm of rppd into a 10u/10u PMOS capacitor to vdd, and vth has
        one of its own. The string is its own group of the noise bench, 162 uV of 1982 uV rms at
        amp_out at typical (noise bench, extracted core), under 1% of the noise power.
-     - noise bench, group string, at the four corners
+     - noise bench, group string, at the four corners (CI run of 16db643)

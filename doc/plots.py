@@ -45,6 +45,21 @@ def row_value(specs, name, corner):
     raise MeasureError(f"no row {name} at {corner} in any values.csv")
 
 
+def save(out, name, xlabel, ylabel, title, grid=True):
+    """Label, finish and write the current figure."""
+    if xlabel:
+        plt.xlabel(xlabel)
+    plt.ylabel(ylabel)
+    plt.title(title)
+    plt.legend(fontsize=7)
+    if grid:
+        plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(out / name, dpi=110)
+    plt.close()
+    print(f"wrote {name}")
+
+
 def pulse_shape(specs, out):
     """amp_out above vref around the first 3500 e- hit of the hits bench at each corner."""
     plt.figure(figsize=(5, 3.2))
@@ -54,15 +69,7 @@ def pulse_shape(specs, out):
         amp = (waves["amp_out"] - waves["v(vref)"]) * 1e3
         keep = (time > -0.1e-6) & (time < 1.5e-6)
         plt.plot(time[keep] * 1e6, amp[keep], label=LABELS[corner])
-    plt.xlabel("time after the hit (us)")
-    plt.ylabel("amp_out - vref (mV)")
-    plt.title("3500 e- detector hit, extracted core")
-    plt.legend(fontsize=7)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(out / "pulse_shape.png", dpi=110)
-    plt.close()
-    print("wrote pulse_shape.png")
+    save(out, "pulse_shape.png", "time after the hit (us)", "amp_out - vref (mV)", "3500 e- detector hit, extracted core")
 
 
 def sample_thresholds(folder):
@@ -87,33 +94,18 @@ def threshold_code(specs, out):
         line, = plt.plot(codes, table.mean(axis=0), label=f"{LABELS[corner]} ({len(folders)} pixels)")
         plt.fill_between(codes, table.min(axis=0), table.max(axis=0), color=line.get_color(), alpha=0.15)
     plt.axhline(1500, color="k", lw=0.8, ls="--")
-    plt.xlabel("trim code")
-    plt.ylabel("injected threshold (e-)")
-    plt.title("model pixels: mean and range")
-    plt.legend(fontsize=7)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(out / "threshold_code.png", dpi=110)
-    plt.close()
-    print("wrote threshold_code.png")
+    save(out, "threshold_code.png", "trim code", "injected threshold (e-)", "model pixels: mean and range")
 
 
 def enc_corner(specs, out):
     """ENC at each corner with the limit and the stretch."""
-    values = [row_value(specs, "enc", corner)
-              for corner in CORNERS]
+    values = [row_value(specs, "enc", corner) for corner in CORNERS]
     plt.figure(figsize=(5, 3.2))
     plt.bar([LABELS[corner] for corner in CORNERS], values, color="tab:blue")
     plt.axhline(250, color="tab:red", lw=1, label="limit 250 e-")
     plt.axhline(150, color="tab:orange", lw=1, ls="--", label="stretch 150 e-")
-    plt.ylabel("ENC (e- rms)")
-    plt.title("ENC with the 250 fF detector, extracted core (estimate)")
     plt.xticks(fontsize=7)
-    plt.legend(fontsize=7)
-    plt.tight_layout()
-    plt.savefig(out / "enc_corner.png", dpi=110)
-    plt.close()
-    print("wrote enc_corner.png")
+    save(out, "enc_corner.png", None, "ENC (e- rms)", "ENC, 250 fF detector, extracted core (estimate)", grid=False)
 
 
 def dead_time(deadtime, out):
@@ -128,15 +120,7 @@ def dead_time(deadtime, out):
                 raise MeasureError(f"{deadtime}/{corner}.txt: no dead time after {charge} e-")
             times.append(float(match[1]) / 1e3)
         plt.plot(np.array(CHARGES) / 1e3, times, "o-", label=LABELS[corner])
-    plt.xlabel("hit (1000 e-)")
-    plt.ylabel("dead time (us)")
-    plt.title("first 3500 e- hit that counts after a large hit")
-    plt.legend(fontsize=7)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(out / "dead_time.png", dpi=110)
-    plt.close()
-    print("wrote dead_time.png")
+    save(out, "dead_time.png", "hit (1000 e-)", "dead time (us)", "first 3500 e- hit that counts after a large hit")
 
 
 def main():

@@ -1,0 +1,829 @@
+tilecount datasheet
+===================
+
+tilecount is the hit-counting channel of one pixel of an ion-beam monitor on IHP SG13G2. It counts
+every proton from 3500 e- up with one rail-to-rail pulse per hit, and a 4-bit trim DAC, set by a
+binary search on test-charge injection, brings every pixel's threshold to 1500 e-. The channel is
+built from sg13_lv devices and runs from 1.08 V to 1.32 V and from -20 C to 70 C with one set of
+bias settings.
+
+Design
+------
+
+A charge-sensitive amplifier integrates the detector charge on a 10 fF cap_cmim (Cf). Its PMOS
+input device sits at vdd with a PMOS cascode and a self-cascode NMOS load, so a hit, which takes
+electrons into `in`, makes amp_out rise. A Krummenacher feedback holds amp_out at its baseline
+vref at DC, takes up the detector's leakage current, and returns amp_out to vref after a hit at a
+constant current of about ikrum/2. Its mirror is filtered by a 0.5 pF capacitor (C_F). A two-stage comparator compares amp_out with the
+pixel's threshold node bl and drives the counter's first flip-flop. After each pulse, a 4.1 fF
+kick from its output stage raises bl by about 8 mV for about 100 ns, so a slow return through the
+threshold does not count twice.
+
+bl is a global threshold vth lifted by a 4-bit binary-weighted current DAC through R_BL (56 kOhm
+rppd). vth and the amplifier baseline vref come from a replica string in the bias bank: a copy of
+the input device at its current density, two rppd resistors and an NMOS sink. vdd - vref therefore
+follows the input device's VSG plus about 0.12 V at every corner, which keeps every stacked
+device of the amplifier, the Krummenacher pair and the comparator in saturation, and vth lies a
+corner-free 5.2 mV above vref. The design is ratiometric. The reference current is a voltage over
+an rppd resistor and the DAC and the string drive rppd resistors, so the trim step in volts does
+not follow the resistor corner. Cinj and Cf are both cap_cmim, so an injected charge gives the
+same step at every capacitor corner.
+
+.. code-block:: text
+
+                    Cf 10 fF (cap_cmim)
+               +-----------||-----------+
+               |                        |
+    in --+-----+---[ csa ]--------------+---- amp_out ---[+ comparator ]--- out (counter)
+         |     |                        |                |              |
+    Cdet |     +--[ krummenacher ]------+        bl -----[-             ]
+    250f |          vref, pkrum                   |
+         |                                  [ trim_dac ] code0..3, R_BL 56 kOhm into vth
+    Cinj +--[ inject_switch ] inj, vinj
+    3 fF
+           [ bias_bank ] iref 1 uA, ikrum 16 nA -> pbias, pkrum, pcmp, ibn_csa,
+                         replica string -> vref, vth (vth 5.2 mV above vref)
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - View
+     - Area
+   * - bias_bank
+     - PMOS diodes for iref and ikrum, mirror outputs, comparator tail diode, replica string for
+       vref and vth
+     - schematic
+     -
+   * - csa
+     - input device 20u/0.35u at 6 uA, cascode, self-cascode load, Cf
+     - drawn (Magic)
+     - 848 um2
+   * - krummenacher
+     - PMOS pair 1u/6u on a 16 nA tail, NMOS mirror of 0.5u/40u stacks, C_F 0.5 pF
+     - drawn (Magic)
+     - 1084 um2
+   * - comparator
+     - resistor-loaded 28u/1u PMOS preamplifier on a 60u/1u tail, second pair, gain stage,
+       output buffer, kick capacitor
+     - drawn (Magic)
+     - 1095 um2
+   * - trim_dac
+     - fifteen 25 nA PMOS units steered to bl or into vth, R_BL 56 kOhm
+     - drawn (Magic)
+     - 2368 um2
+   * - inject_switch
+     - Cinj of 2.99 fF switched between vinj and vss with break-before-make
+     - schematic
+     -
+   * - trim_search
+     - binary search of the trim code (SystemVerilog, 26 flip-flops)
+     - placed and routed (OpenROAD)
+     - 2602 um2 of cells
+
+Ports
+-----
+
+.. list-table:: Channel (spice/tilecount.spice, subcircuit tilecount)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - iref
+     - input
+     - 1 uA sunk by the bias, made as 0.4 V over an rppd resistor
+   * - ikrum
+     - input
+     - 16 nA Krummenacher tail current sunk by the bias
+   * - vref, vth
+     - output
+     - amplifier baseline and global threshold, made inside, for probing only
+   * - in
+     - inout
+     - detector node (250 fF and the detector current)
+   * - inj, vinj
+     - input
+     - injection strobe (logic level) and injection level (0 V to 0.35 V)
+   * - code0 to code3
+     - input
+     - trim code, logic levels, code3 the MSB
+   * - out
+     - output
+     - one pulse per hit, clock of the counter's first flip-flop
+
+.. list-table:: Search logic (rtl/trim_search.sv, module trim_search)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; code goes to 8
+   * - start
+     - input
+     - starts a search when sampled high while idle, ignored while busy
+   * - out
+     - input
+     - the channel's out, clock of the catch flip-flop
+   * - code[3:0]
+     - output
+     - trim code to the channel, held after the search
+   * - inj
+     - output
+     - injection strobe to the channel
+   * - busy, done
+     - output
+     - busy during the 100 clocks of a search, done from its end to the next start
+
+Biasing
+-------
+
+Supply the channel from 1.08 V to 1.32 V. Sink 1 uA from iref, made as 0.4 V over a kit rppd
+resistor (w = 0.5 um, l = 78.06 um, b = 9), as a bandgap over rppd would make it, and 16 nA from
+ikrum. The benches feed vdd through 0.1 Ohm with 10 pF of decoupling. After the supply comes up,
+allow 50 us before the first hit. The Krummenacher feedback charges `in` at ikrum/2 or less and
+C_F must settle, and the hits bench fails unless amp_out is within 1 mV of vref at its first hit.
+
+The channel draws 21.1 uW at typical (hits bench, CI run of 16db643).
+
+The detector node is held by the detector capacitance while the input device's source follows
+vdd, so a fast upward step of vdd acts as a charge. A step of about 0.9 mV with a 1 ns edge gives a
+count. You must keep fast steps and noise on the analog supply well below that, which needs the
+supply decoupled close to the pixels. Slow drift is followed by the Krummenacher feedback.
+
+.. list-table:: Smallest vdd step with a 1 ns edge that gives a pulse (make supplystep at commit 4850a24, extracted core, code 8, bisection to 0.08 mV)
+   :header-rows: 1
+
+   * - Step
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+   * - upward
+     - 0.94 mV
+     - 1.02 mV
+     - 1.09 mV
+     - 0.94 mV
+   * - downward
+     - 18.0 mV
+     - 16.5 mV
+     - 18.0 mV
+     - 17.1 mV
+
+Trimming
+--------
+
+The threshold of a pixel is the charge at which amp_out crosses bl. It rises with the code by
+one trim step of 1.34 mV to 1.43 mV at bl, 126 e- to 137 e- of injected charge. Untrimmed, at
+code 8, thresholds spread by 158 e- to 200 e- rms over the corners (pixels bench, CI run of
+16db643). The search sets each pixel to the code whose threshold lies nearest 1500 e-.
+
+To trim a pixel, set vinj to 1500 e- plus half a trim step of nominal Cinj, q (1500 + 65) / Cinj
+= 83.8 mV at typical (the pixels bench takes the step of the corner's model, 131 e- at typical),
+and pulse start high for one clock. trim_search then runs four steps from
+the MSB. Each step sets the trial code, waits 1 us (10 clocks) for bl to settle, raises inj for
+500 ns (5 clocks), and keeps the trial bit when out pulsed. The pulse is caught by a flip-flop
+clocked by out, which is held clear until the strobe, and reaches the clock domain through two
+flip-flops. The flag is sampled 2 clocks after inj falls, and the step ends 1 us after inj fell.
+A search takes 100 clocks (10 us), after which code holds the result and done is high. Because
+the charge is half a step above 1500 e-, the last code that fires is the nearest code, not the one
+below it.
+
+Thresholds are measured by injection through the channel's own Cinj, and are quoted in electrons
+of nominal Cinj (2.992 fF) times vinj, except the pixels' dispersion, which is in detector charge.
+At the slow corners, where cap_cmim is about 9% above nominal, a trimmed pixel therefore fires at
+about 1640 e- of detector charge, and at the fast corner at about 1370 e-. The dispersion about
+that level is what the specification holds.
+
+Results
+-------
+
+Every figure below names its run. "Extracted" figures come from the CI run of 16db643
+(`.ci/run` in a fresh clone, 22 minutes on 8 cores), in which the four drawn cells are
+simulated from their extracted layouts (capacitance only) and bias_bank, inject_switch and the
+counter flip-flop from their netlists. "Schematic" figures come from `make schematic` at
+commit 16db643, with every cell on its schematic. "Model" figures come from the Verilog-A model
+(model/tilecount.va), fitted at each corner to block runs of the same netlists.
+
+.. list-table:: Rows of the specification (extracted core, model and logic, CI run of 16db643)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+     - Status
+   * - injected 3500 e- hits counted once (inject)
+     - 10 of 10
+     - 10
+     -
+     -
+     -
+     - met
+   * - pulses in empty windows after injected hits
+     - 0
+     - 0
+     -
+     -
+     -
+     - met
+   * - detector hits of 3500 e- counted once (hits)
+     - 10 of 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - met
+   * - pulses in ten empty 2 us windows (hits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - pulses from a 27800 e- hit (recovery)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+   * - own pulse of a 3500 e- hit 1 us later
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+   * - ENC, estimate from .noise (e- rms)
+     - at most 250
+     - 187
+     - 202
+     - 180
+     - 172
+     - met
+   * - ENC, stretch (e- rms)
+     - at most 150
+     - 187
+     - 202
+     - 180
+     - 172
+     - missed
+   * - phase margin of the amplifier loop (deg)
+     - at least 60
+     - 69.4
+     - 74.8
+     - 70.3
+     - 62.3
+     - met
+   * - target code, mean - 3 sigma to mean + 3 sigma (trim, 20 samples)
+     - 0 to 15
+     - 3.6 to 11.5
+     - 3.8 to 12.3
+     - 3.5 to 10.5
+     - 3.3 to 10.6
+     - met
+   * - supply power (uW)
+     - at most 40
+     - 21.1
+     -
+     -
+     -
+     - met
+   * - model against transistors at code 0 (%)
+     - at most 10
+     - 3.8
+     - 1.2
+     - 3.1
+     - 5.3
+     - met
+   * - model against transistors at code 15 (%)
+     - at most 10
+     - 2.9
+     - 1.9
+     - 3.9
+     - 3.8
+     - met
+   * - dispersion after trim, model pixels (e- rms, 20 samples)
+     - at most 60
+     - 46.7
+     - 36.0
+     - 38.6
+     - 29.2
+     - met
+   * - dispersion after trim, stretch (e- rms)
+     - at most 35
+     - 46.7
+     - 36.0
+     - 38.6
+     - 29.2
+     - met at ff only
+   * - dispersion at code 8, untrimmed (e- rms)
+     - reported
+     - 177
+     - 200
+     - 175
+     - 158
+     -
+   * - search against the brute-force sweep (LSB, worst of 20)
+     - at most 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - met
+   * - failed checks of the search bench, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     -
+     - met
+   * - setup and hold slack of the routed search logic, slow and fast, 5% derate (ns)
+     - at least 0
+     - 78.2, 0.131
+     -
+     -
+     -
+     - met
+   * - router violations of the search logic
+     - 0
+     - 0
+     -
+     -
+     -
+     - met
+   * - hits counted once with transient noise matched to .noise (noisy)
+     - 10 of 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - met
+   * - pulses in five empty 1 us windows with that noise
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+
+The counting, ENC, phase margin, trim and power rows run on the extracted analog core. The model
+rows compare the fitted model with the extracted channel. The dispersion and search rows run on
+model pixels, each made from one mismatch sample of the extracted channel and searched by
+trim_search.sv in Icarus through ngspice's d_cosim. Their thresholds are in detector charge. In
+one pixel of the 80 (ss, -20 C, sample 20), the search ended on code 8 and the sweep found code 9
+nearest. The two codes lay 66.1 e- and 65.2 e- from 1500 e-, which is within the sweep's 0.9 e-
+bisection step. The logic rows come from Icarus and the flow rows from the routed
+layout of the search logic. The noisy rows are the project's own: ten hits 1 us apart with a seeded
+transient noise source in series with the detector, scaled to the .noise result.
+
+The fast and hot crossing is not a locked corner, and it leaves the least headroom, so the same
+CI run holds the counting, recovery and trim rows there at both supplies.
+
+.. list-table:: Rows at ff, 70 C (extracted core, CI run of 16db643)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - 1.08 V
+     - 1.32 V
+   * - detector hits counted once
+     - 10 of 10
+     - 10
+     - 10
+   * - pulses in empty windows
+     - 0
+     - 0
+     - 0
+   * - pulses from a 27800 e- hit, own pulse of the next hit
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - target code, mean - 3 sigma to mean + 3 sigma
+     - 0 to 15
+     - 3.1 to 12.4
+     - 3.4 to 12.5
+
+.. list-table:: Other figures of the same run
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+   * - peak charge gain of a 3500 e- hit (uV/e-, noise bench)
+     - 10.6
+     - 9.88
+     - 9.54
+     - 11.5
+   * - noise at amp_out, total (uV rms)
+     - 1982
+     - 1991
+     - 1717
+     - 1967
+   * - of which csa, krummenacher, replica string (uV rms)
+     - 1212, 1449, 162
+     - 1234, 1438, 170
+     - 1036, 1258, 159
+     - 1182, 1461, 152
+   * - loop crossover (MHz, stability bench)
+     - 3.45
+     - 3.27
+     - 3.61
+     - 3.69
+   * - target code, mean and sigma (trim bench)
+     - 7.54, 1.31
+     - 8.05, 1.42
+     - 7.03, 1.17
+     - 6.93, 1.21
+   * - injected threshold at code 0, mean and sigma (e-, trim bench)
+     - 487, 180
+     - 462, 187
+     - 529, 165
+     - 515, 175
+   * - trim step (e- per code, trim bench)
+     - 134
+     - 129
+     - 138
+     - 142
+   * - trimmed threshold, mean (detector e-, pixels bench)
+     - 1506
+     - 1632
+     - 1644
+     - 1371
+   * - model pixel at code 15 against its transistors (pixels bench, range of 20)
+     - -3.4% to -1.2%
+     - -2.8% to -0.6%
+     - -4.9% to -2.0%
+     - -4.2% to -1.9%
+
+.. list-table:: Model and transistors, injected thresholds without mismatch (model bench, CI run of 16db643)
+   :header-rows: 1
+
+   * - Threshold (e-)
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+   * - code 0, model and extracted transistors
+     - 447, 465
+     - 431, 436
+     - 493, 509
+     - 468, 494
+   * - code 15, model and extracted transistors
+     - 2408, 2478
+     - 2328, 2373
+     - 2475, 2577
+     - 2527, 2628
+
+The model sits 1% to 5% low at every corner. Its comparator is one integrating state, and the
+transistors' comparator slows more after a large underdrive than one state can follow (its delay
+at 2 mV of overdrive is 68.7 ns after 25 mV of underdrive and 23.7 ns after 5 mV, typical), so
+the model's threshold at high codes errs low. Use the model for thresholds and trim, not for
+comparator delay.
+
+.. list-table:: Drawn cells, each signed off by its own configuration in the same run (zero DRC errors, LVS match, rows on the extracted netlist)
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Row
+     - Limit
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+   * - csa
+     - 848
+     - open-loop DC gain (dB)
+     - at least 50
+     - 59.6
+     - 57.2
+     - 58.3
+     - 61.5
+   * - krummenacher
+     - 1084
+     - return current 500 ns into a hit (nA)
+     - 6.4 to 9.6
+     - 6.97
+     - 6.57
+     - 7.30
+     - 7.34
+   * - comparator
+     - 1095
+     - delay at 10 mV of overdrive (ns)
+     - at most 20
+     - 12.1
+     - 14.0
+     - 13.6
+     - 10.2
+   * - trim_dac
+     - 2368
+     - LSB of bl - vth (mV)
+     - 1.26 to 1.54
+     - 1.37
+     - 1.34
+     - 1.36
+     - 1.43
+
+The search logic synthesises to 26 flip-flops in 2602 um2 of cells, placed at 28% utilisation on
+a 133 um square die by the stock OpenROAD flow of the kit. It is timed with each corner's Liberty
+loaded alone (slow 1.08 V 125 C, fast 1.32 V -40 C) and the parasitics of OpenRCX, whose rules
+for the platform hold one nominal RC corner, so both timing corners use the same wiring RC. The
+worst hold slack is the removal check of rst_n at the fast corner.
+
+Four planted faults are caught in the same run: two netlist slips in the channel (comparator
+inputs swapped, Krummenacher inputs swapped) by the injected hits at typical, a comparator whose
+inn sits on vth instead of bl by the model bench at code 15 (447.8% off at typical, because the
+block runs still show the DAC's steps), and a search that samples its synchroniser two clocks
+early by the logic bench. An open via in the csa drawing is caught by LVS.
+
+CI took 22 minutes on 8 cores. A trim sample took 24 s to 29 s on average and 34 s at most
+against the plan's 30 s, a pixels sample 49 s to 71 s on average and 85 s at most against 30 s,
+a noisy run 69 s to 77 s against 60 s, and a model run 42 s to 48 s, read from the file times of
+each run folder. These overruns are listed in signoff/pending.
+
+.. list-table:: Schematic against extracted core (`make schematic` at 16db643 against the CI run of 16db643)
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+   * - detector hits counted once, empty-window pulses, recovery pulses (schematic)
+     - 10, 0, 1, 1
+     - 10, 0, 1, 1
+     - 10, 0, 1, 1
+     - 10, 0, 1, 1
+   * - ENC (e- rms), schematic and extracted
+     - 188, 187
+     - 203, 202
+     - 180, 180
+     - 173, 172
+   * - phase margin (deg), schematic and extracted
+     - 69.3, 69.4
+     - 74.9, 74.8
+     - 69.8, 70.3
+     - 61.9, 62.3
+   * - peak charge gain (uV/e-), schematic and extracted
+     - 10.9, 10.6
+     - 10.1, 9.88
+     - 9.83, 9.54
+     - 11.8, 11.5
+   * - target code, mean - 3 sigma to mean + 3 sigma, schematic
+     - 3.5 to 13.1
+     - 3.8 to 13.9
+     - 2.9 to 12.5 (19 of 20 samples)
+     - 3.1 to 12.1
+   * - target code, mean - 3 sigma to mean + 3 sigma, extracted
+     - 3.6 to 11.5
+     - 3.8 to 12.3
+     - 3.5 to 10.5
+     - 3.3 to 10.6
+   * - model against transistors at codes 0 and 15 (%), schematic
+     - 3.6, 3.2
+     - 2.3, 2.4
+     - 5.1, 3.6
+     - 5.8, 3.6
+   * - supply power (uW), schematic
+     - 21.1
+     - 17.0
+     - 17.3
+     - 26.1
+
+The injected hits at typical count 10 of 10 with no pulse in the empty windows on the schematic
+too. The drawn comparator is about 3 ns slower than its schematic, so the extracted thresholds
+lie higher and the target codes lower. The target codes also spread less on the extracted core
+(sigma 1.17 to 1.42 codes against 1.50 to 1.69 on the schematic). Both runs draw mismatch with
+the same seeds, but the extracted netlists hold their devices in another order, so the draws
+differ, and 20 samples do not tell the two spreads apart with confidence. In the schematic run,
+the operating point of one trim sample at ss, -20 C (sample 19) failed in ngspice (gmin
+stepping, source stepping and the transient operating point all stopped), so that row has 19
+samples. The same sample passes on the extracted core. It is listed in signoff/pending.
+
+Plots
+-----
+
+The plots are drawn by doc/plots.py (`make plots`) from the spec folder of the CI run of 16db643
+and from `make deadtime` at commit 4850a24.
+
+.. image:: plots/pulse_shape.png
+.. image:: plots/threshold_code.png
+.. image:: plots/enc_corner.png
+.. image:: plots/dead_time.png
+
+Large hits
+----------
+
+After a large hit the amplifier returns at ikrum/2, about 0.7 us for 27800 e-. The dead time is
+the least spacing after a large detector hit at which a 3500 e- hit gives its own pulse, found by
+bisection to 46 ns (`make deadtime` at commit 4850a24, extracted core, code 8).
+
+.. list-table:: Dead time after a large hit
+   :header-rows: 1
+
+   * - Large hit
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+     - ff 70 C 1.08 V
+     - ff 70 C 1.32 V
+   * - 27800 e-
+     - 699 ns
+     - 745 ns
+     - 699 ns
+     - 653 ns
+     - 699 ns
+     - 699 ns
+   * - 55600 e-
+     - 1252 ns
+     - 1298 ns
+     - 1252 ns
+     - 1252 ns
+     - 1298 ns
+     - 1298 ns
+   * - 83400 e-
+     - 1806 ns
+     - 1852 ns
+     - 1806 ns
+     - 1759 ns
+     - 1806 ns
+     - 1806 ns
+
+Crossed corners
+---------------
+
+Every crossing of the specification's ranges other than the four locked corners runs outside CI
+with `make crossed`, from benches/crossed.toml, which includes signoff/tilecount.toml and adds the
+passives crossed against the transistors. The table comes from one `make crossed` at commit
+4850a24 (about 22 minutes on 8 cores), whose circuit is the one signed off here. The core is
+extracted in every run except levels, which reads devices by name and so runs on the schematic.
+Its operating point does not depend on the extracted capacitance. The least margin is VDS minus
+VDSAT of every stacked device of the amplifier, the Krummenacher feedback and the comparator.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - hits counted once
+     - pulses in empty windows
+     - 27800 e- pulses, next hit, code 8
+     - same at code 15
+     - least margin code 0 (mV)
+     - least margin code 15 (mV)
+     - target code, mean - 3 sigma to mean + 3 sigma
+   * - ff, res/cap wcs, 70 C, 1.08 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 21.0
+     - 21.0
+     - 3.6 to 11.7
+   * - ff, res/cap wcs, 70 C, 1.32 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 15.7
+     - 15.7
+     - 3.7 to 11.8
+   * - ff, -20 C, 1.08 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 58.4
+     - 54.2
+     - 3.2 to 10.5
+   * - ff, -20 C, 1.32 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 65.2
+     - 60.9
+     - 3.3 to 10.6
+   * - ff, 70 C, 1.08 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 23.7
+     - 23.7
+     - 3.1 to 12.4
+   * - ff, 70 C, 1.32 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 18.6
+     - 18.6
+     - 3.4 to 12.5
+   * - ss, -20 C, 1.08 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 38.4
+     - 38.4
+     - 3.5 to 10.5
+   * - ss, -20 C, 1.32 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 42.0
+     - 42.0
+     - 3.6 to 10.6
+   * - ss, 70 C, 1.08 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 21.5
+     - 21.5
+     - 3.8 to 12.3
+   * - ss, 70 C, 1.32 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 27.9
+     - 27.9
+     - 3.9 to 12.4
+   * - ss, res/cap bcs, -20 C, 1.08 V
+     - 10
+     - 0
+     - 1, 1
+     - stopped
+     - 50.1
+     - 50.1
+     - 3.4 to 11.1
+   * - ss, res/cap bcs, -20 C, 1.32 V
+     - 10
+     - 0
+     - 1, 1
+     - 1, 1
+     - 54.1
+     - 54.1
+     - 3.6 to 11.2
+
+One run of the 60 counting runs stopped: recovery at ss, -20 C, res and cap bcs, 1.08 V and code 15
+stopped with "timestep too small" at 1.65 us, on the falling edge of out after the 27800 e- hit. The
+same run passes with the counter's flip-flop taken off out, and the same crossing passes at code 8
+and at 1.32 V. It is listed in signoff/pending. The least margin is smallest at ff and 70 C,
+where the Krummenacher tail and source device share the input device's VSG of about 0.31 V.
+
+Layout
+------
+
+The four cells of the analog core are drawn by the Magic scripts in layout/ and signed off each by
+its own configuration (zero DRC errors, LVS match). The comparator and Krummenacher pairs are
+placed with a dummy at each end, the Krummenacher mirror stacks are interdigitated, and the DAC
+units form a common-centroid column with a dummy at each end.
+
+.. image:: ../layout/csa.png
+.. image:: ../layout/krummenacher.png
+.. image:: ../layout/comparator.png
+.. image:: ../layout/trim_dac.png
+
+Limitations
+-----------
+
+The following are not met, or not measured, and stay listed in signoff/pending.
+
+- The ENC stretch of 150 e- rms is missed at every corner (172 e- to 202 e-). The Krummenacher
+  feedback and the amplifier give most of the noise (noise groups above). The Krummenacher
+  share, about sqrt(1.5 n k T Cf), does not fall with ikrum.
+- The dispersion stretch of 35 e- rms is met only at ff, -20 C (29 e- to 47 e-). The trim step of
+  126 e- to 137 e- alone gives about 38 e- rms of quantisation. A smaller step would narrow the
+  margin of the binding trim-range row, whose mean +/- 3 sigma already spans 3.1 to 12.5 codes at
+  ff and 70 C.
+- The least saturation margin over the crossings is 15.7 mV at ff, 70 C with res and cap wcs,
+  against the project's own stretch of 50 mV.
+- One crossing run of 60 (recovery at ss, -20 C, res and cap bcs, 1.08 V, code 15) stopped in
+  ngspice with "timestep too small" on the falling edge of out.
+- The trim, noisy and pixels benches take longer than the plan's per-run budget.
+- bias_bank and inject_switch are not drawn, so every channel figure has them on their
+  schematics, and Cinj has had no DRC.
+- The flow times the search logic with one nominal wiring RC at both corners. The two clock-domain
+  crossings of the search logic (the flag into the synchroniser and the clear of the catch
+  flip-flop) are declared asynchronous and are not timed.
+- The model's comparator follows thresholds within 1% to 5%, but not the comparator's delay after
+  a large underdrive.
