@@ -252,3 +252,10 @@ Fault run stopped by a flat threshold
    code, so the fault crashed the bench instead of failing its row. The bisection now prints
    target_code = nan for a threshold that does not move, which the trim row reports as a failure,
    and the model bench reads only the thresholds (447.8% off at code 15, typical).
+
+Search clock doubled in d_cosim
+   With the adc_bridge thresholds at 0.4 V and 0.8 V, the clock passed through an unknown level
+   on each edge, which Icarus took as a second rising edge, so every wait of the search was
+   halved and a search ended at 5.4 us instead of 10.4 us (a stand-in pixel of behavioural
+   sources). Both thresholds are now vdd/2. Icarus also runs only once in an ngspice process, so
+   the pixels bench gives each search a process of its own.
