@@ -259,3 +259,10 @@ Search clock doubled in d_cosim
    halved and a search ended at 5.4 us instead of 10.4 us (a stand-in pixel of behavioural
    sources). Both thresholds are now vdd/2. Icarus also runs only once in an ngspice process, so
    the pixels bench gives each search a process of its own.
+
+Injection ratio spoiled by a firing comparator
+   The pixels bench took each sample's injection ratio from 300 e- injected and 300 e- from the
+   detector at code 0. Seven of the 80 samples of the CI run of 16db643 have a code-0 threshold
+   below 320 e- (45.6 e- at the lowest), so out fired during those runs and its kick moved the
+   amp_out peaks that the ratio is made of. The ratio is now taken at code 15, where every
+   threshold lies above 2000 e-.

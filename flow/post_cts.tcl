@@ -1,8 +1,8 @@
 # timing repair after the clock tree
 
 # Read the constraints again against the built tree
-# The port delays refer to the mean clock arrival, which is known only now. ORFS unsets SDC_FILE
-# before this step, so config.mk passes the path as TRIM_SDC.
+# The clocks are propagated from here on, so the repair sees the tree's latencies. ORFS unsets
+# SDC_FILE before this step, so config.mk passes the path as TRIM_SDC.
 set ::clock_tree_built 1
 source $::env(TRIM_SDC)
 estimate_parasitics -placement

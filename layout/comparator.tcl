@@ -92,17 +92,6 @@ proc finger {name k} {
     return [expr {$x + 0.15 + ($k + 0.5) * $pitch}]
 }
 
-proc bottom {name} { global geometry; return [lindex $geometry($name) 3] }
-proc top {name} { global geometry; return [lindex $geometry($name) 4] }
-
-# Run a stripe's Metal2 from the device to y
-proc extend {name k y} {
-    set x [stripe $name $k]
-    set low [expr {min($y, [bottom $name] + 0.1)}]
-    set high [expr {max($y, [top $name] - 0.1)}]
-    rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-}
-
 # Metal1 bar over a device's gate contacts, below or above its active
 proc gate_bar {name side x0 x1} {
     if {$side eq "bottom"} {
@@ -216,7 +205,7 @@ foreach k {3 5 7 9 11 13 15} {
     rect metal1 [expr {$x - 0.15}] [expr {$y_pair + 3.3}] [expr {$x + 0.15}] $y_tail
 }
 foreach k {1 3 5} {
-    extend MT $k $y_tail
+    extend MT $k $y_tail 0.1
     via via1 [stripe MT $k] $y_tail
 }
 
@@ -283,13 +272,13 @@ gate_bar MT bottom [expr {[finger MT 0] - 0.43}] [expr {[finger MT 5] + 0.43}]
 
 # Connect vdd: tail, bypass, M17 and M6 sources up to the rail
 foreach {name k} {MT 0 MT 2 MT 4 MT 6 M18 0 M18 1 M17 0 M17 2 M6 1} {
-    extend $name $k $y_vdd
+    extend $name $k $y_vdd 0.1
     via via1 [stripe $name $k] $y_vdd
 }
-extend M6 1 $y_local
+extend M6 1 $y_local 0.1
 via via1 [stripe M6 1] $y_local
 foreach name {M9 M11 M13} {
-    extend $name 0 $y_local
+    extend $name 0 $y_local 0.1
     via via1 [stripe $name 0] $y_local
 }
 rect metal2 [stripe M6 1] [expr {$y_local - 0.19}] [stripe M13 0] [expr {$y_local + 0.19}]
@@ -308,7 +297,7 @@ foreach k {0 1} {
 
 # Connect vss: NMOS sources down to the rail
 foreach {name k} {M4 1 M3 0 M5 0 M10 0 M12 0 M14 0} {
-    extend $name $k 0.25
+    extend $name $k 0.25 0.1
     via via1 [stripe $name $k] 0.25
 }
 
@@ -316,10 +305,10 @@ foreach {name k} {M4 1 M3 0 M5 0 M10 0 M12 0 M14 0} {
 gate_bar M4 top [expr {[finger M4 0] - 0.93}] [expr {[stripe M3 1] + 0.15}]
 set x [stripe M3 1]
 rect metal1 [expr {$x - 0.15}] [expr {[top M3] - 0.1}] [expr {$x + 0.15}] [expr {[top M3] + 0.3}]
-extend M3 1 [expr {[bottom M16] + 0.1}]
+extend M3 1 [expr {[bottom M16] + 0.1}] 0.1
 
 # Connect d: M4 drain up to M15, over to the M5 gate
-extend M4 0 [expr {[bottom M15] + 0.1}]
+extend M4 0 [expr {[bottom M15] + 0.1}] 0.1
 via via2 [stripe M4 0] $y_d
 set x [finger M5 0]
 rect metal3 [expr {[stripe M4 0] - 0.19}] [expr {$y_d - 0.15}] [expr {$x + 0.19}] [expr {$y_d + 0.15}]
@@ -329,18 +318,18 @@ rect metal1 [expr {$x - 0.1}] [gate_y M5 top] [expr {$x + 0.1}] $y_d
 gate_bar M5 top [expr {$x - 0.43}] [expr {$x + 0.43}]
 
 # Connect tail2: small pair sources and M17 drain to the small well tie
-extend M15 1 $y_tail2
+extend M15 1 $y_tail2 0.1
 via via1 [stripe M15 1] $y_tail2
-extend M16 0 $y_tail2
+extend M16 0 $y_tail2 0.1
 via via1 [stripe M16 0] $y_tail2
-extend M17 1 $y_tail2
+extend M17 1 $y_tail2 0.1
 via via1 [stripe M17 1] $y_tail2
 
 # Connect pbias: M17 and M6 gates
 gate_bar M17 bottom [expr {[finger M17 0] - 0.93}] [expr {[finger M6 0] + 1.93}]
 
 # Connect c: M5 drain up to M6
-extend M5 1 [expr {[bottom M6] + 0.1}]
+extend M5 1 [expr {[bottom M6] + 0.1}] 0.1
 
 # Connect the output inverters: poly gates through the gap, drains joined,
 # each input brought from the previous drain on a Metal2 jog

@@ -58,17 +58,6 @@ proc stripe {name k} {
     return [expr {$origin_x + ($k - $nf / 2.0) * $pitch}]
 }
 
-proc bottom {name} { global geometry; return [lindex $geometry($name) 3] }
-proc top {name} { global geometry; return [lindex $geometry($name) 4] }
-
-# Run a stripe's Metal2 from the device to y
-proc extend {name k y} {
-    set x [stripe $name $k]
-    set low [expr {min($y, [bottom $name] + 0.03)}]
-    set high [expr {max($y, [top $name] - 0.03)}]
-    rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-}
-
 # Metal1 bar over the bottom gate contacts
 proc gate_bar {y x0 x1} {
     rect metal1 $x0 [expr {$y - 0.30}] $x1 [expr {$y - 0.14}]

@@ -26,3 +26,15 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
+
+# Lower and upper edge of a placed device's active, from the geometry that its script keeps
+proc bottom {name} { global geometry; return [lindex $geometry($name) 3] }
+proc top {name} { global geometry; return [lindex $geometry($name) 4] }
+
+# Run a stripe's Metal2 from the device to y, stopping inset short of the active's far edge
+proc extend {name k y {inset 0.03}} {
+    set x [stripe $name $k]
+    set low [expr {min($y, [bottom $name] + $inset)}]
+    set high [expr {max($y, [top $name] - $inset)}]
+    rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+}

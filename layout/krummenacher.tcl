@@ -24,10 +24,7 @@ drc off
 units microns
 load krummenacher
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # place a kit device with its centre at x y
 proc device {name type w l x y} {
@@ -51,12 +48,6 @@ proc vias {x y from to} {
     for {set m $from} {$m < $to} {incr m} {
         rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-}
-
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
 }
 
 # M1 link beside a stack terminal column
@@ -179,12 +170,12 @@ foreach {x y} [list $xr $y_gate $xo $y_gate [expr {$xk + 3.0}] [expr {$yk + 0.72
 }
 
 # ports
-pin vdd metal1 2.0 $y_vdd
-pin vss metal1 0.3 0.3
-pin in metal2 $x_in [expr {$y_drain + 0.7}]
-pin amp_out metal2 $xo [expr {$y_top - 0.2}]
-pin vref metal2 $xr [expr {$y_top - 0.2}]
-pin pkrum metal2 [expr {$xk + 3.0}] [expr {$y_top - 0.2}]
+pin vdd metal1 2.0 $y_vdd 2.0 $y_vdd
+pin vss metal1 0.3 0.3 0.3 0.3
+pin in metal2 $x_in [expr {$y_drain + 0.7}] $x_in [expr {$y_drain + 0.7}]
+pin amp_out metal2 $xo [expr {$y_top - 0.2}] $xo [expr {$y_top - 0.2}]
+pin vref metal2 $xr [expr {$y_top - 0.2}] $xr [expr {$y_top - 0.2}]
+pin pkrum metal2 [expr {$xk + 3.0}] [expr {$y_top - 0.2}] [expr {$xk + 3.0}] [expr {$y_top - 0.2}]
 
 gds write ../krummenacher.gds
 quit -noprompt

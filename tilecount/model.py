@@ -3,13 +3,12 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares
 
-from . import trim_search
+from . import trim_search, waves
 from .waves import MeasureError, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,13 +64,7 @@ def read_figures(log, names):
 
 def ngspice(folder, name, text):
     """Run one deck in folder; the log's text. Any error in the log fails the run."""
-    deck = folder / f"{name}.cir"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
+    log = waves.ngspice(folder, name, text)
     failure = ERROR.search(log)
     if failure:
         raise MeasureError(f"{name}: {failure[0].strip()}; see {folder}/{name}.log")
@@ -250,7 +243,7 @@ def thresholds(folder, parameters, vdd, codes, source="injection", steps=MODEL_S
         detector = "idet in 0 0\n"
         scale = ELECTRONS_PER_VOLT
     elif source == "detector":
-        detector = "idet in 0 pulse(0 {charge*1.602177e-19/10n} 50n 1n 1n 9n 1)\n"
+        detector = f"idet in 0 pulse(0 {{charge*{ELECTRON}/10n}} 50n 1n 1n 9n 1)\n"
         scale = 1.0
     else:
         raise ValueError(f"unknown charge source {source!r}")

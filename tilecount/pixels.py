@@ -16,6 +16,7 @@ TARGET = 1500
 CODES = range(16)
 OFFSET_ROUNDS = 8
 OFFSET_TOLERANCE = 1.0
+SEARCH_READ_US = 11.9
 PARTS = ("level_0_mv", "level_1_mv", "level_2_mv", "level_4_mv", "level_8_mv", "injected_peak_mv", "detector_peak_mv")
 
 # mismatch sections of the kit's corner libraries
@@ -40,7 +41,8 @@ def nominal_header(folder):
 def pixel_parts(folder):
     """DAC levels and the injection ratio of the sample's own channel, in its mismatch."""
     cards = trim_search.nodeset((folder / "operating_point.txt").read_text())
-    cards += ".param detector_current=0\nidet in 0 pulse(0 {detector_current} 50n 1n 1n 9n 1)\n"
+    cards += (".param detector_current=0\n.csparam detector_step={300*electron/10n}\n"
+              "idet in 0 pulse(0 {detector_current} 50n 1n 1n 9n 1)\n")
     log = trim_search.simulate(folder, "parts", cards, BENCH / "parts.ctl")
     failure = model.ERROR.search(log)
     if failure:
@@ -104,10 +106,12 @@ def search(folder, parameters, vdd, charge):
             f".control\npre_osdi {model.OSDI}\n{(BENCH / 'search.ctl').read_text()}.endc\n.end\n")
     log = model.ngspice(folder, "search", text)
     found = model.read_figures(log, ("code", "finished_us"))
-    code = found["code"]
-    if code != int(code) or not 0 <= code <= 15:
-        raise MeasureError(f"the search ended on {code}, not a code")
-    return int(code)
+    code = round(found["code"])
+    if abs(found["code"] - code) > 0.01 or not 0 <= code <= 15:
+        raise MeasureError(f"the search ended on {found['code']:.3f}, not a code")
+    if found["finished_us"] > SEARCH_READ_US:
+        raise MeasureError(f"the search finished at {found['finished_us']:.2f} us, after its code was read")
+    return code
 
 
 def main():

@@ -5,12 +5,12 @@ The operating point is found once (benches/trim_op.ctl), checked, and given to t
 false points when every step starts from nothing.
 """
 
+import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
-from .waves import MeasureError, run
+from .waves import MeasureError, ngspice, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -90,18 +90,11 @@ def offset(log):
 
 def simulate(folder, name, extra, control):
     """Run the circuit with extra cards and a control section; the log's text."""
-    top = folder / f"{name}.cir"
-    top.write_text(f"* trim search {name}\n"
-                   f".include {os.environ['SIGNOFF_HEADER']}\n"
-                   f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                   f".include {DECK}\n"
-                   f"{extra}{control.read_text()}.end\n")
-    done = subprocess.run(["ngspice", "-b", str(top)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
-    return log
+    return ngspice(folder, name, f"* trim search {name}\n"
+                                 f".include {os.environ['SIGNOFF_HEADER']}\n"
+                                 f".include {os.environ['SIGNOFF_NETLIST']}\n"
+                                 f".include {DECK}\n"
+                                 f"{extra}{control.read_text()}.end\n")
 
 
 def search(folder, steps=STEPS, prefix=""):
@@ -129,7 +122,10 @@ def search(folder, steps=STEPS, prefix=""):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
-    for name, value in search(folder).items():
+    found = search(folder)
+    if not math.isfinite(found["target_code"]):
+        raise MeasureError("the threshold does not move with the code, so there is no target code")
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 

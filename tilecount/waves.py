@@ -1,6 +1,7 @@
 """Waveform reading and pulse counting"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -78,6 +79,20 @@ def value_at(time, voltage, when):
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"{when:g} s lies outside the run")
     return float(np.interp(when, time, voltage))
+
+
+def ngspice(folder, name, text):
+    """Write text as folder/NAME.cir, run ngspice on it in folder, and return its log, which is
+    also kept as folder/NAME.log. A non-zero exit fails the run."""
+    folder = Path(folder)
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
+    return log
 
 
 def run(main, label="error"):

@@ -10,6 +10,9 @@ if abs(rest_mv) gt 10
   let rest_mv = (v(amp_out) - v(vref))*1e3
 end
 print rest_mv
+if abs(rest_mv) gt 10
+  echo "error: no true operating point, amp_out lies $&rest_mv mV from vref"
+end
 tran 0.5n 11u 0 5n
 let amp = v(amp_out) - v(vref)
 

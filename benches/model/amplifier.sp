@@ -3,15 +3,7 @@
 * load
 .param electron=1.602177e-19
 
-vsup vdd 0 {vdd}
-
-* bias currents as in the channel fixture
-vbandgap bandgap 0 0.4
-xrref bandgap rsense 0 rppd w=0.5e-6 l=78.06e-6 b=9 m=1
-vrsense rsense 0 0
-firef iref 0 vrsense 1
-ikrum ikrum 0 16n
-xbias vdd 0 iref ikrum pbias pkrum ibn_csa vref vth pcmp bias_bank
+.include bias.inc
 
 * amplifier
 xcsa vdd 0 in in amp_out ibn_csa csa

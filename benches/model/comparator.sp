@@ -3,15 +3,9 @@
 * moves about vref through 1 kOhm as amp_out would.
 .param low=0 high=0 start=0.3u
 
-vsup vdd 0 {vdd}
+.include bias.inc
 
-* bias currents as in the channel fixture
-vbandgap bandgap 0 0.4
-xrref bandgap rsense 0 rppd w=0.5e-6 l=78.06e-6 b=9 m=1
-vrsense rsense 0 0
-firef iref 0 vrsense 1
-ikrum ikrum 0 16n
-xbias vdd 0 iref ikrum pbias pkrum ibn_csa vref vth pcmp bias_bank
+* the csa input diode on ibn_csa
 xcsadiode ibn_csa ibn_csa 0 0 sg13_lv_nmos w=0.7u l=10u ng=1 m=1
 
 * inputs

@@ -2,18 +2,12 @@
 * bias_bank makes pbias and vth, and the DAC dumps into vth as in the channel.
 .param c0=0 c1=0 c2=0 c3=0
 
-vsup vdd 0 {vdd}
+.include bias.inc
 
-* bias currents as in the channel fixture
-vbandgap bandgap 0 0.4
-xrref bandgap rsense 0 rppd w=0.5e-6 l=78.06e-6 b=9 m=1
-vrsense rsense 0 0
-firef iref 0 vrsense 1
-ikrum ikrum 0 16n
-xbias vdd 0 iref ikrum pbias pkrum ibn_csa vref vth pcmp bias_bank
+* the csa input diode on ibn_csa
 xcsadiode ibn_csa ibn_csa 0 0 sg13_lv_nmos w=0.7u l=10u ng=1 m=1
 
-* code through 100 ohm
+* code bits
 bc0 code0 0 v={c0}*v(vdd)
 bc1 code1 0 v={c1}*v(vdd)
 bc2 code2 0 v={c2}*v(vdd)

@@ -1,7 +1,6 @@
 * inject_switch block run for the channel model
 * in is held where the channel holds it, one input-device VSG below vdd, and the charge of the
 * strobe's rising edge is integrated.
-.param electron=1.602177e-19
 .param cinj_nominal=2.992f
 .param vinj_level=0.08
 .csparam cinj_farads={cinj_nominal}

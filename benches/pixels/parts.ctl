@@ -19,8 +19,12 @@ foreach code 0 1 2 4 8
   print level_{$code}_mv
 end
 
-* injected charge at code 0
-alterparam c3 = 0
+* injected charge at code 15
+* The ratio is taken at code 15, where no pixel's threshold comes near 300 e-, because a pulse of
+* out kicks amp_out and spoils the peak.
+alterparam c0 = 1
+alterparam c1 = 1
+alterparam c2 = 1
 reset
 let level = 300/$&electrons_per_volt
 alter vvinj dc = $&level
@@ -31,10 +35,9 @@ meas tran top max amp from=50n to=0.4u
 let injected_peak_mv = (top - rest)*1e3
 print injected_peak_mv
 
-* detector charge at code 0, with the strobe's level at zero
+* detector charge at code 15, with the strobe's level at zero
 alter vvinj dc = 0
-let current = 300*1.602177e-19/10e-9
-alterparam detector_current = $&current
+alterparam detector_current = $&detector_step
 reset
 tran 1n 0.4u
 let amp = v(xdut.xcore.amp_out) - v(vref)
