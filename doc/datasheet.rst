@@ -153,7 +153,7 @@ ikrum. The benches feed vdd through 0.1 Ohm with 10 pF of decoupling. After the 
 allow 50 us before the first hit. The Krummenacher feedback charges `in` at ikrum/2 or less and
 C_F must settle, and the hits bench fails unless amp_out is within 1 mV of vref at its first hit.
 
-The channel draws 21.1 uW at typical (hits bench, CI run of 16db643).
+The channel draws 21.1 uW at typical (hits bench, CI run of 77cc7eb).
 
 The detector node is held by the detector capacitance while the input device's source follows
 vdd, so a fast upward step of vdd acts as a charge. A step of about 0.9 mV with a 1 ns edge gives a
@@ -185,7 +185,7 @@ Trimming
 The threshold of a pixel is the charge at which amp_out crosses bl. It rises with the code by
 one trim step of 1.34 mV to 1.43 mV at bl, 126 e- to 137 e- of injected charge. Untrimmed, at
 code 8, thresholds spread by 158 e- to 200 e- rms over the corners (pixels bench, CI run of
-16db643). The search sets each pixel to the code whose threshold lies nearest 1500 e-.
+77cc7eb). The search sets each pixel to the code whose threshold lies nearest 1500 e-.
 
 To trim a pixel, set vinj to 1500 e- plus half a trim step of nominal Cinj, q (1500 + 65) / Cinj
 = 83.8 mV at typical (the pixels bench takes the step of the corner's model, 131 e- at typical),
@@ -207,14 +207,14 @@ that level is what the specification holds.
 Results
 -------
 
-Every figure below names its run. "Extracted" figures come from the CI run of 16db643
-(`.ci/run` in a fresh clone, 22 minutes on 8 cores), in which the four drawn cells are
+Every figure below names its run. "Extracted" figures come from the CI run of 77cc7eb
+(`.ci/run` in a fresh clone, 23 minutes on 8 cores), in which the four drawn cells are
 simulated from their extracted layouts (capacitance only) and bias_bank, inject_switch and the
 counter flip-flop from their netlists. "Schematic" figures come from `make schematic` at
-commit 16db643, with every cell on its schematic. "Model" figures come from the Verilog-A model
+commit 16db643, with every cell on its schematic; the channel's circuits are unchanged in 77cc7eb. "Model" figures come from the Verilog-A model
 (model/tilecount.va), fitted at each corner to block runs of the same netlists.
 
-.. list-table:: Rows of the specification (extracted core, model and logic, CI run of 16db643)
+.. list-table:: Rows of the specification (extracted core, model and logic, CI run of 77cc7eb)
    :header-rows: 1
 
    * - Row
@@ -317,17 +317,17 @@ commit 16db643, with every cell on its schematic. "Model" figures come from the 
      - met
    * - dispersion after trim, model pixels (e- rms, 20 samples)
      - at most 60
-     - 46.7
+     - 46.8
      - 36.0
-     - 38.6
-     - 29.2
+     - 38.9
+     - 29.3
      - met
    * - dispersion after trim, stretch (e- rms)
      - at most 35
-     - 46.7
+     - 46.8
      - 36.0
-     - 38.6
-     - 29.2
+     - 38.9
+     - 29.3
      - met at ff only
    * - dispersion at code 8, untrimmed (e- rms)
      - reported
@@ -338,9 +338,9 @@ commit 16db643, with every cell on its schematic. "Model" figures come from the 
      -
    * - search against the brute-force sweep (LSB, worst of 20)
      - at most 1
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
      - 0
      - met
    * - failed checks of the search bench, unknown outputs after reset
@@ -383,16 +383,16 @@ The counting, ENC, phase margin, trim and power rows run on the extracted analog
 rows compare the fitted model with the extracted channel. The dispersion and search rows run on
 model pixels, each made from one mismatch sample of the extracted channel and searched by
 trim_search.sv in Icarus through ngspice's d_cosim. Their thresholds are in detector charge. In
-one pixel of the 80 (ss, -20 C, sample 20), the search ended on code 8 and the sweep found code 9
-nearest. The two codes lay 66.1 e- and 65.2 e- from 1500 e-, which is within the sweep's 0.9 e-
-bisection step. The logic rows come from Icarus and the flow rows from the routed
+one pixel of the 80 (typical, sample 17), the search ended on code 10 and the sweep found code 11
+nearest. The two codes lay 66.1 e- below and 66.1 e- above 1500 e-, which is within the sweep's
+0.9 e- bisection step. The logic rows come from Icarus and the flow rows from the routed
 layout of the search logic. The noisy rows are the project's own: ten hits 1 us apart with a seeded
 transient noise source in series with the detector, scaled to the .noise result.
 
 The fast and hot crossing is not a locked corner, and it leaves the least headroom, so the same
 CI run holds the counting, recovery and trim rows there at both supplies.
 
-.. list-table:: Rows at ff, 70 C (extracted core, CI run of 16db643)
+.. list-table:: Rows at ff, 70 C (extracted core, CI run of 77cc7eb)
    :header-rows: 1
 
    * - Row
@@ -463,14 +463,14 @@ CI run holds the counting, recovery and trim rows there at both supplies.
      - 1506
      - 1632
      - 1644
-     - 1371
+     - 1372
    * - model pixel at code 15 against its transistors (pixels bench, range of 20)
      - -3.4% to -1.2%
      - -2.8% to -0.6%
-     - -4.9% to -2.0%
-     - -4.2% to -1.9%
+     - -4.9% to -2.2%
+     - -4.2% to -2.0%
 
-.. list-table:: Model and transistors, injected thresholds without mismatch (model bench, CI run of 16db643)
+.. list-table:: Model and transistors, injected thresholds without mismatch (model bench, CI run of 77cc7eb)
    :header-rows: 1
 
    * - Threshold (e-)
@@ -551,12 +551,12 @@ inn sits on vth instead of bl by the model bench at code 15 (447.8% off at typic
 block runs still show the DAC's steps), and a search that samples its synchroniser two clocks
 early by the logic bench. An open via in the csa drawing is caught by LVS.
 
-CI took 22 minutes on 8 cores. A trim sample took 24 s to 29 s on average and 34 s at most
-against the plan's 30 s, a pixels sample 49 s to 71 s on average and 85 s at most against 30 s,
-a noisy run 69 s to 77 s against 60 s, and a model run 42 s to 48 s, read from the file times of
+CI took 23 minutes on 8 cores. A trim sample took 19 s to 33 s on average and 38 s at most
+against the plan's 30 s, a pixels sample 55 s to 85 s on average and 97 s at most against 30 s,
+a noisy run 80 s to 86 s against 60 s, and a model run 47 s to 54 s, read from the file times of
 each run folder. These overruns are listed in signoff/pending.
 
-.. list-table:: Schematic against extracted core (`make schematic` at 16db643 against the CI run of 16db643)
+.. list-table:: Schematic against extracted core (`make schematic` at commit 16db643 against the CI run of 77cc7eb)
    :header-rows: 1
 
    * - Figure
@@ -618,7 +618,7 @@ samples. The same sample passes on the extracted core. It is listed in signoff/p
 Plots
 -----
 
-The plots are drawn by doc/plots.py (`make plots`) from the spec folder of the CI run of 16db643
+The plots are drawn by doc/plots.py (`make plots`) from the spec folder of the CI run of 77cc7eb
 and from `make deadtime` at commit 4850a24.
 
 .. image:: plots/pulse_shape.png
@@ -811,7 +811,7 @@ The following are not met, or not measured, and stay listed in signoff/pending.
 - The ENC stretch of 150 e- rms is missed at every corner (172 e- to 202 e-). The Krummenacher
   feedback and the amplifier give most of the noise (noise groups above). The Krummenacher
   share, about sqrt(1.5 n k T Cf), does not fall with ikrum.
-- The dispersion stretch of 35 e- rms is met only at ff, -20 C (29 e- to 47 e-). The trim step of
+- The dispersion stretch of 35 e- rms is met only at ff, -20 C (29.3 e- to 46.8 e-). The trim step of
   126 e- to 137 e- alone gives about 38 e- rms of quantisation. A smaller step would narrow the
   margin of the binding trim-range row, whose mean +/- 3 sigma already spans 3.1 to 12.5 codes at
   ff and 70 C.

@@ -250,7 +250,7 @@ Fault run stopped by a flat threshold
    The first planted model fault, comparator inn on vth, made the threshold the same at codes 0
    and 15, and the trim bisection then stopped on a division by zero while computing the target
    code, so the fault crashed the bench instead of failing its row. The bisection now prints
-   target_code = nan for a threshold that does not move, which the trim row reports as a failure,
+   target_code = nan for a threshold that does not move, the trim bench fails with that reason,
    and the model bench reads only the thresholds (447.8% off at code 15, typical).
 
 Search clock doubled in d_cosim

@@ -26,7 +26,7 @@ revision, which makes the baseline from a replica of the input device.
      - The bench makes iref as 0.4 V over a kit rppd, so I_LSB x R_BL does not follow the
        resistor corner. Thresholds are injected through the channel's own Cinj, so Cinj/Cf
        cancels the capacitor corner. Offsets sized for 1.7 mV rms, LSB 1.0 mV.
-     - trim bench, 20 samples at each of the four corners (row trim_range, CI run of 16db643)
+     - trim bench, 20 samples at each of the four corners (row trim_range, CI run of 77cc7eb)
    * - R2
      - A Krummenacher return of 75 ns against a 12 ns rise cuts the peak to about 0.7 of Q/Cf,
        so the LSB in electrons grows and LSB/sqrt(12) nears the 60 e- dispersion limit at ss.
@@ -35,7 +35,7 @@ revision, which makes the baseline from a replica of the input device.
        pair (tau_f of 100 ns or more), tau_r of 12 ns or less.
      - noise bench prints the peak charge gain at every corner (gain_uv_per_e); the model bench
        fits G, tau_r, the return rate and V_lin to amplifier block runs at the four corners (CI
-       run of 16db643)
+       run of 77cc7eb)
    * - R3
      - A static comparator in the model misses the overdrive-time need of a continuous-time
        comparator, so at code 0 the model's threshold sits 16% to 64% low.
@@ -44,7 +44,7 @@ revision, which makes the baseline from a replica of the input device.
        Runs of the model showed a second cause, the input pair pushing amp_out onto bl, which
        the model now carries as a coupling term (doc/design_notes.rst).
      - model bench, rows model_threshold_code0 and model_threshold_code15 at the four corners
-       (CI run of 16db643)
+       (CI run of 77cc7eb)
    * - R4
      - After a supply ramp, `in` charges at 16 nA or less and the empty filter capacitor holds
        amp_out low for tens of us, so early hits give no pulse.
@@ -52,7 +52,7 @@ revision, which makes the baseline from a replica of the input device.
      - The hits bench ramps the supply, settles for 50 us and fails when amp_out is not within
        1 mV of vref at the first hit.
      - hits bench at the four corners (rows hits_once, hits_empty), its settle check (CI run of
-       16db643)
+       77cc7eb)
    * - R5
      - All PMOS stacks hang from vdd with vref at vdd - 0.6 V, so the Krummenacher source
        device and the comparator tail run short of headroom at hot, fast and cold, slow corners.
@@ -68,21 +68,21 @@ revision, which makes the baseline from a replica of the input device.
      - The search injects 1500 e- plus half an LSB.
      - logic bench case of a pixel with 1420 e- at code 7 and 1510 e- at code 8, which must end
        on code 8 (tests/logic/trim_search_tb.sv); pixels bench, row search_against_sweep at the
-       four corners (CI run of 16db643)
+       four corners (CI run of 77cc7eb)
    * - R7
      - The ENC budget left out the Krummenacher noise, which is 70 e- to 90 e- whatever
        ikrum is.
      - costs margin
      - ENC budget of 150 e- typical and 180 e- worst.
      - noise bench at the four corners, with the csa, Krummenacher, string, bias and comparator
-       groups printed (CI run of 16db643)
+       groups printed (CI run of 77cc7eb)
    * - R8
      - A 2 fF Cinj is below the smallest cap_cmim.
      - cosmetic
      - Cinj of 3 fF.
      - inject_switch schematic (Cinj of 3 fF; not drawn, so no DRC yet); the pixels bench
        takes each sample's injection ratio, Cinj mismatch included, from its own channel (CI run
-       of 16db643)
+       of 77cc7eb)
    * - R9
      - The locked rows fit 30 minutes of CI only if each trim transient stays under 2 s and no
        fault lands on a 20-sample row.
@@ -99,7 +99,7 @@ revision, which makes the baseline from a replica of the input device.
        100 ns after out falls. A static hysteresis was tried first and dropped, because its
        release point fell below the baseline at code 0.
      - noisy bench (rows noisy_hits_once and noisy_empty of signoff/tilecount.toml): hits with a
-       seeded noise source scaled to the .noise result, at the four corners (CI run of 16db643)
+       seeded noise source scaled to the .noise result, at the four corners (CI run of 77cc7eb)
    * - R11
      - The crossing of fast process and 70 C is not among the locked corners. There the
        Krummenacher source device is left with about 0.10 V of VSD, and a larger shift puts it
@@ -110,7 +110,7 @@ revision, which makes the baseline from a replica of the input device.
        70 C, and amp_out rests within 0.5 mV of vref there.
      - rows hits_once_fast_hot, hits_empty_fast_hot, recovery_big_fast_hot,
        recovery_next_fast_hot and trim_range_fast_hot of signoff/tilecount.toml (ff, 70 C, both
-       supplies, CI run of 16db643); `make crossed` at commit 4850a24
+       supplies, CI run of 77cc7eb); `make crossed` at commit 4850a24
    * - L1
      - At ff and 70 C, at both supplies, the input device needs only about 0.30 V of VSG, so
        with vref fixed at vdd - 0.6 V the Krummenacher source device runs into triode, amp_out
@@ -119,7 +119,7 @@ revision, which makes the baseline from a replica of the input device.
      - bias_bank makes vref and vth from a replica string: a PMOS diode at the input device's
        length and current density, two rppd resistors and an NMOS sink, so vdd - vref tracks the
        input device's VSG plus about 0.12 V and vth - vref is a corner-free I R of 5 mV.
-     - the five fast-and-hot rows of signoff/tilecount.toml (CI run of 16db643); `make crossed` at
+     - the five fast-and-hot rows of signoff/tilecount.toml (CI run of 77cc7eb); `make crossed` at
        commit 4850a24
    * - L2
      - The hits bench stopped with "timestep too small" on vdd during the supply ramp (ss, 70 C,
@@ -130,7 +130,7 @@ revision, which makes the baseline from a replica of the input device.
        from the channel's supply source and is held in reset only while the supply ramps. The
        bench rail has 0.1 Ohm, and the counting benches hold the step to 20 ns. One crossing run
        of 60 still stops and is listed.
-     - every counting bench at the four corners (CI run of 16db643), and hits, recovery and trim
+     - every counting bench at the four corners (CI run of 77cc7eb), and hits, recovery and trim
        at every crossing (`make crossed` at commit 4850a24)
    * - L3
      - After 83400 e- (three times 27800 e-) a 3500 e- hit 1 us later gave no pulse, and the
@@ -172,7 +172,7 @@ revision, which makes the baseline from a replica of the input device.
      - costs search accuracy
      - Removed with RV1.
      - trim bench thresholds at codes 0 and 15; pixels bench, row search_against_sweep (CI run
-       of 16db643)
+       of 77cc7eb)
    * - RV3
      - The headroom table left out bl, up to 29 mV above vref at code 15, and the tracking
        error of the pair's VSG, so the comparator and Krummenacher tails kept less than 0.1 V.
@@ -189,7 +189,7 @@ revision, which makes the baseline from a replica of the input device.
      - costs margin on recovery_next
      - No change needed: the swing of a 27800 e- hit is 251 mV to 255 mV at ff and 70 C and
        the 3500 e- hit 1 us later gives its own pulse.
-     - rows recovery_big_fast_hot and recovery_next_fast_hot (CI run of 16db643)
+     - rows recovery_big_fast_hot and recovery_next_fast_hot (CI run of 77cc7eb)
    * - RV5
      - amp_out follows vref up to the Krummenacher corner, so unfiltered string noise adds to
        the ENC.
@@ -197,4 +197,4 @@ revision, which makes the baseline from a replica of the input device.
      - vref passes through 200 kOhm of rppd into a 10u/10u PMOS capacitor to vdd, and vth has
        one of its own. The string is its own group of the noise bench, 162 uV of 1982 uV rms at
        amp_out at typical (noise bench, extracted core), under 1% of the noise power.
-     - noise bench, group string, at the four corners (CI run of 16db643)
+     - noise bench, group string, at the four corners (CI run of 77cc7eb)

@@ -13,7 +13,7 @@ its results at every corner, each figure with the run that made it.
 
 ## Status
 
-The CI run of commit 16db643 (`.ci/run` in a fresh clone, 22 minutes on 8 cores) ends in
+The CI run of commit 77cc7eb (`.ci/run` in a fresh clone, 23 minutes on 8 cores) ends in
 `SIGNOFF PASS` for the channel (signoff/tilecount.toml, 26 of 26 rows at the four corners) and for
 each of the four drawn cells. Every binding row of the specification is met: the channel counts
 each 3500 e- hit once at every corner on its extracted core, ENC is 172 e- to 202 e- rms, the
