@@ -22,6 +22,7 @@ done
 # Temperature is given here too, because a row's own crossing would otherwise add its temperature.
 for vdd in 1.08 1.32; do
   crossings+=("ss_m20C_bcs --at temp=-20 --at vdd=$vdd" "ff_70C_wcs --at temp=70 --at vdd=$vdd")
+  crossings+=("ss_70C_bcs --at temp=70 --at vdd=$vdd" "ff_m20C_wcs --at temp=-20 --at vdd=$vdd")
 done
 
 # run them side by side, one log each

@@ -5,7 +5,12 @@
 .param vinj_level=0
 .param cinj_nominal=2.992f
 .param electron=1.602177e-19
-.option method=gear reltol=1e-4 gmin=1e-11 itl1=500
+* trtol=1: the default of 7 lets a step run into a comparator edge. Newton then starts from the
+* last point with no predictor, and the kit's PSP model has no voltage limiting, so the iterates on
+* the light output nodes of the comparator and the counter's clock left the rails by tens of volts
+* and sometimes by millions. One overflow made the solution NaN, every shorter step restarted from
+* it, and the run stopped with "timestep too small" on whatever node was named last.
+.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1
 
 * supply with its decoupling
 * The rail has 0.1 Ohm, as a decoupled on-chip grid would. Through 10 Ohm each comparator edge
@@ -22,7 +27,9 @@ firef iref 0 vrsense 1
 ciref iref 0 0.2p
 
 * Krummenacher current sunk by the bench
-bkrum ikrum 0 i=16n*min(1, max(v(vsup), 0)/0.9)
+* 16 nA is the standard setting of every locked row, and 64 nA the high-rate setting.
+.param ikrum=16n
+bkrum ikrum 0 i={ikrum}*min(1, max(v(vsup), 0)/0.9)
 ckrum ikrum 0 0.2p
 
 * trim code

@@ -13,9 +13,10 @@ cdet in 0 250f
 .param vdd=1.2
 .param small={3500*electron/10n}
 .param reset_release=20u
+.param ramp=10u
 
 * supply ramp over 10 us, then 50 us of settling before the first hit at 60 us
-vsup vsup 0 pwl(0 0 10u {vdd})
+vsup vsup 0 pwl(0 0 {ramp} {vdd})
 vinj inj_s 0 0
 idet in 0 pulse(0 {small} 60u 1n 1n 9n 2u 10)
 

@@ -61,6 +61,16 @@ def test_output_resting_high_is_no_count(monkeypatch, capsys):
     assert "late = 1" in printed
 
 
+def test_edges_window_ignores_a_high_start(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    pulses.main(["--file", "pulses_inverted.txt", "--edges", "late", "4.5e-6", "6e-6",
+                 "--edges", "early", "0.4e-6", "2.6e-6"])
+    printed = capsys.readouterr().out
+    assert "late = 0" in printed
+    assert "early = 1" in printed
+
+
 def test_unsettled_baseline_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")

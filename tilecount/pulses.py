@@ -30,6 +30,8 @@ def parse(argv):
                         help="empty windows: pulses in them are counted")
     parser.add_argument("--window", nargs=3, action="append", default=[], metavar=("NAME", "START", "STOP"),
                         help="a named window whose pulses are printed as NAME")
+    parser.add_argument("--edges", nargs=3, action="append", default=[], metavar=("NAME", "START", "STOP"),
+                        help="a named window whose rising edges alone are printed as NAME")
     parser.add_argument("--settled", nargs=2, metavar=("TIME", "VOLTS"), type=float,
                         help="fail unless amp_out is within VOLTS of vref at TIME")
     return parser.parse_args(argv)
@@ -77,6 +79,11 @@ def main(argv=None):
         count, = count_in_windows(edges, [span], end)
         busy, = starts_high(time, out, [span], vdd / 2)
         print(f"{name} = {count + busy}")
+
+    # count only the pulses that start inside a window; out still high from an earlier hit adds none
+    for name, start, stop in args.edges:
+        count, = count_in_windows(edges, [(float(start), float(stop))], end)
+        print(f"{name} = {count}")
 
 
 if __name__ == "__main__":
