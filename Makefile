@@ -86,16 +86,22 @@ crossed: deps netlists gds
 	TAG=recovery_code15 benches/crossings.sh recovery --at c0=1 --at c1=1 --at c2=1 --at c3=1
 	JOBS=1 benches/crossings.sh trim --samples 20
 
-# dead time after 27800 e-, 55600 e- and 83400 e- hits, outside CI; logs in build/deadtime
+# dead time after 27800 e-, 55600 e- and 83400 e- hits at both settings, outside CI; logs in build/deadtime
+# and build/deadtime/high_rate
 deadtime: deps netlists gds
-	@mkdir -p build/deadtime
+	@mkdir -p build/deadtime/high_rate
 	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
-	  signoff sim benches/crossed.toml deadtime --corner $$corner --out build/deadtime/$$corner | tee build/deadtime/$$corner.txt; \
-	done
+	  signoff sim benches/crossed.toml deadtime --corner $$corner --out build/deadtime/$$corner > build/deadtime/$$corner.txt & \
+	  signoff sim benches/crossed.toml deadtime --corner $$corner --at ikrum=64e-9 \
+	    --out build/deadtime/high_rate/$$corner > build/deadtime/high_rate/$$corner.txt & \
+	done; wait
 	for vdd in 1.08 1.32; do \
 	  signoff sim benches/crossed.toml deadtime --corner ff_m20C_1v32 --at temp=70 --at vdd=$$vdd \
-	    --out build/deadtime/ff_70C_$$vdd | tee build/deadtime/ff_70C_$$vdd.txt; \
-	done
+	    --out build/deadtime/ff_70C_$$vdd > build/deadtime/ff_70C_$$vdd.txt & \
+	  signoff sim benches/crossed.toml deadtime --corner ff_m20C_1v32 --at temp=70 --at vdd=$$vdd --at ikrum=64e-9 \
+	    --out build/deadtime/high_rate/ff_70C_$$vdd > build/deadtime/high_rate/ff_70C_$$vdd.txt & \
+	done; wait
+	grep -h "^deadtime " build/deadtime/*.txt build/deadtime/high_rate/*.txt
 
 # smallest vdd step that counts, outside CI; logs in build/supplystep
 supplystep: deps netlists gds

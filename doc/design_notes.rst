@@ -184,6 +184,28 @@ Time-step failures after the replica baseline
 
    One crossing run still stops on the falling edge of out (signoff/pending).
 
+NaN behind the remaining time-step stops
+   The stops kept coming back with any change to a deck (the recovery bench at typical stopped at
+   1.69 us after its pulse windows were moved, with unchanged values), and each changed deck was a
+   new draw. A Verilog-A probe that prints node voltages at every model evaluation (compiled with
+   OpenVAF and placed on every node of the comparator, the DAC and the counter's flip-flop) showed
+   the cause in that run. Stepping 3.8 ns into the falling edge of out, Newton's iterates on the
+   light nodes of the comparator's output stage (outa, outb) and of the flip-flop's clock (out,
+   clkneg, clkpos) left the rails, out reached -305 V, the next iterate reached thousands of volts
+   and then every node was NaN. ngspice retries a failed step from the last iterate, not from the
+   last accepted point, and the OSDI models evaluate at that iterate, so every shorter step started
+   from NaN and the run ended with "timestep too small" on vdd, a node named by an earlier
+   iteration. The kit's PSP model has no voltage limiting and Newton starts from the last accepted
+   point, so the first iterate of a long step into an edge overshoots. Over 24 runs of that deck with the step
+   limit varied from 17 ns to 23 ns, every run had such excursions (about 27 time points a run,
+   the largest from 10 V to 6.4e6 V). With trtol=1 in place of the default 7 the truncation-error
+   control shortens the step before the edge, and the same 24 runs had 1 to 2 excursions each,
+   none beyond 4 V, for about 13% more run time. The fixture and the model's amplifier and
+   comparator runs now set trtol=1. The recovery run at typical, the hits bench at ss, 70 C with
+   res and cap bcs at both supplies, a hits run with a 1 us supply ramp at typical and the
+   recovery run at ss, -20 C, bcs, 1.08 V, code 15 now run through (`signoff sim`, commit
+   5d3e899).
+
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below
    its baseline, and the next injection then did not fire. Gmin stepping is back, and the search

@@ -108,18 +108,27 @@ def enc_corner(specs, out):
     save(out, "enc_corner.png", None, "ENC (e- rms)", "ENC, 250 fF detector, extracted core (estimate)", grid=False)
 
 
+def dead_times(path):
+    """Dead times in us after each large charge, from one make deadtime log."""
+    text = path.read_text()
+    times = []
+    for charge in CHARGES:
+        match = re.search(rf"dead_time_{charge}e_ns=(\S+?)[,\s]", text + " ")
+        if not match:
+            raise MeasureError(f"{path}: no dead time after {charge} e-")
+        times.append(float(match[1]) / 1e3)
+    return times
+
+
 def dead_time(deadtime, out):
-    """Dead time after large hits against their charge, from the make deadtime logs."""
+    """Dead time after large hits against their charge at both settings, from the make deadtime logs."""
     plt.figure(figsize=(5, 3.2))
-    for corner in CORNERS:
-        text = (deadtime / f"{corner}.txt").read_text()
-        times = []
-        for charge in CHARGES:
-            match = re.search(rf"dead_time_{charge}e_ns=(\S+?)[,\s]", text + " ")
-            if not match:
-                raise MeasureError(f"{deadtime}/{corner}.txt: no dead time after {charge} e-")
-            times.append(float(match[1]) / 1e3)
-        plt.plot(np.array(CHARGES) / 1e3, times, "o-", label=LABELS[corner])
+    for number, corner in enumerate(CORNERS):
+        color = f"C{number}"
+        plt.plot(np.array(CHARGES) / 1e3, dead_times(deadtime / f"{corner}.txt"), "o-", color=color,
+                 label=f"{LABELS[corner]}, 16 nA")
+        plt.plot(np.array(CHARGES) / 1e3, dead_times(deadtime / "high_rate" / f"{corner}.txt"), "s--", color=color,
+                 label=f"{LABELS[corner]}, 64 nA")
     save(out, "dead_time.png", "hit (1000 e-)", "dead time (us)", "first 3500 e- hit that counts after a large hit")
 
 
