@@ -16,7 +16,7 @@ CONFIG := signoff/tilecount.toml
 BENCH ?= inject
 CORNER ?= tt_27C_1v20
 
-.PHONY: all deps netlists gds model sim count block flow crossed deadtime supplystep schematic plots pytest signoff test clean
+.PHONY: all deps netlists gds model sim count block flow crossed deadtime leakage supplystep schematic plots pytest signoff test clean
 
 all: netlists gds model
 
@@ -103,6 +103,16 @@ deadtime: deps netlists gds
 	done; wait
 	grep -h "^deadtime " build/deadtime/*.txt build/deadtime/high_rate/*.txt
 
+# leakage tolerance at codes 8 and 0 at every corner and both settings, outside CI; logs in build/leakage
+leakage: deps netlists gds
+	@mkdir -p build/leakage
+	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
+	  signoff sim signoff/tilecount.toml leakage --corner $$corner --out build/leakage/$$corner > build/leakage/$$corner.txt & \
+	  signoff sim signoff/tilecount.toml leakage --corner $$corner --at ikrum=64e-9 \
+	    --out build/leakage/$${corner}_high_rate > build/leakage/$${corner}_high_rate.txt & \
+	done; wait
+	grep -h "^leakage " build/leakage/*.txt
+
 # smallest vdd step that counts, outside CI; logs in build/supplystep
 supplystep: deps netlists gds
 	@mkdir -p build/supplystep
@@ -136,3 +146,25 @@ test: pytest netlists gds model
 
 clean:
 	rm -rf build
+
+# count ratio on 300-hit streams at four rates, both settings, typical and slow, outside CI; logs,
+# table and plot in build/rate
+RATE_KHZ := 250 500 1000 2000
+.PHONY: rate
+
+# write the stream of one rate from the generator's fixed seed
+build/rate/rate_%khz.inc: tests/cases/make_rate_stream.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) $< --rate $*e3 --count 300 --out $@
+
+# copy the rate deck with its includes from the project root and the stream of one rate
+build/rate/rate_%khz.sp: benches/rate.sp
+	@mkdir -p $(dir $@)
+	sed -e 's#^\.include \.\./spice/#.include $$ROOT/spice/#' -e 's#^\.include fixture\.inc#.include $$ROOT/benches/fixture.inc#' \
+	  -e 's#tests/cases/rate_1mhz\.inc#build/rate/rate_$*khz.inc#' $< > $@
+	@grep -q '^\.include $$ROOT/build/rate/rate_$*khz.inc' $@ && ! grep -qE '^\.include (\.\./|fixture)' $@ \
+	  || { echo "error: $@ has an include that was not rewritten"; rm -f $@; exit 1; }
+
+rate: deps netlists gds $(RATE_KHZ:%=build/rate/rate_%khz.inc) $(RATE_KHZ:%=build/rate/rate_%khz.sp)
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	benches/rate.sh
