@@ -77,11 +77,12 @@ block: netlists
 flow:
 	$(PYTHON) -m tilecount.flow build/flow
 
-# every crossing of the specification's ranges, outside CI; logs in build/crossed
+# every crossing of the specification's ranges and of the passives, outside CI; logs in build/crossed
 crossed: deps netlists gds
 	TAG=levels_code0 benches/crossings.sh levels --schematic --at c3=0
 	TAG=levels_code15 benches/crossings.sh levels --schematic --at c0=1 --at c1=1 --at c2=1 --at c3=1
 	benches/crossings.sh hits
+	TAG=hits_ramp1us benches/crossings.sh hits --at ramp=1e-6
 	benches/crossings.sh recovery
 	TAG=recovery_code15 benches/crossings.sh recovery --at c0=1 --at c1=1 --at c2=1 --at c3=1
 	JOBS=1 benches/crossings.sh trim --samples 20
