@@ -79,13 +79,15 @@ flow:
 
 # every crossing of the specification's ranges and of the passives, outside CI; logs in build/crossed
 crossed: deps netlists gds
-	TAG=levels_code0 benches/crossings.sh levels --schematic --at c3=0
-	TAG=levels_code15 benches/crossings.sh levels --schematic --at c0=1 --at c1=1 --at c2=1 --at c3=1
-	benches/crossings.sh hits
-	TAG=hits_ramp1us benches/crossings.sh hits --at ramp=1e-6
-	benches/crossings.sh recovery
-	TAG=recovery_code15 benches/crossings.sh recovery --at c0=1 --at c1=1 --at c2=1 --at c3=1
-	JOBS=1 benches/crossings.sh trim --samples 20
+	status=0; \
+	TAG=levels_code0 benches/crossings.sh levels --schematic --at c3=0 || status=1; \
+	TAG=levels_code15 benches/crossings.sh levels --schematic --at c0=1 --at c1=1 --at c2=1 --at c3=1 || status=1; \
+	benches/crossings.sh hits || status=1; \
+	TAG=hits_ramp1us benches/crossings.sh hits --at ramp=1e-6 || status=1; \
+	benches/crossings.sh recovery || status=1; \
+	TAG=recovery_code15 benches/crossings.sh recovery --at c0=1 --at c1=1 --at c2=1 --at c3=1 || status=1; \
+	JOBS=1 benches/crossings.sh trim --samples 20 || status=1; \
+	exit $$status
 
 # dead time after 27800 e-, 55600 e- and 83400 e- hits at both settings, outside CI; logs in build/deadtime
 # and build/deadtime/high_rate

@@ -49,14 +49,10 @@ cvinj vinj 0 10p
 rinj inj_s inj 100
 
 * counter's first flip-flop as the load of out
-* It hangs from vsup, ahead of the bench's 0.1 Ohm, as the pixel's counter would, and is held in reset
-* until the supply is up. Its D is tied high: its clock pin loads out as in a counter, but its latches
-* do not toggle at every pulse, because ngspice stopped with "timestep too small" inside the kit cell
-* at some edges while they did.
+* It hangs from vsup, ahead of the bench's 0.1 Ohm, as the pixel's counter would. Its D and its
+* reset are tied high, so its clock pin loads out as in a counter while its latches keep their data.
+* The kit cell is a netlist without wiring capacitance, and releasing its reset made its latch
+* regenerate on nodes so light that Newton's iterates reached hundreds of volts and a run stopped
+* with "timestep too small" (hits bench, 1 us supply ramp, ss, -20 C, res and cap bcs, 1.08 V).
 vff vddff vsup 0
-* A deck that ramps the supply sets reset_release. Elsewhere reset stays off from the start, because
-* a reset edge at the start of a run stopped ngspice inside the kit cell too.
-.param reset_release=0
-.param reset_start={reset_release > 0 ? 0 : vdd}
-vreset counter_reset_b 0 pwl(0 {reset_start} {max(reset_release, 1n)} {reset_start} {max(reset_release, 1n)+10n} {vdd})
-xcount count out vddff counter_reset_b vddff 0 sg13g2_dfrbpq_1
+xcount count out vddff vddff vddff 0 sg13g2_dfrbpq_1

@@ -12,7 +12,6 @@ cdet in 0 250f
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 .param small={3500*electron/10n}
-.param reset_release=20u
 .param ramp=10u
 
 * supply ramp over 10 us, then 50 us of settling before the first hit at 60 us

@@ -206,6 +206,16 @@ NaN behind the remaining time-step stops
    recovery run at ss, -20 C, bcs, 1.08 V, code 15 now run through (`signoff sim`, commit
    5d3e899).
 
+Reset release of the counter's flip-flop
+   With trtol=1 in place, `make crossed` at commit 8b87b31 stopped once in 64 runs: the hits bench
+   with a 1 us supply ramp at ss, -20 C, res and cap bcs, 1.08 V, 64 nA, at 20.0003 us, where the
+   flip-flop's reset was released. The same probe showed the excursions in the flip-flop's own
+   nodes (net6, Db, net8 to net10), which carry no wiring capacitance in the kit's netlist, as its
+   latch regenerated. Over 12 runs of that deck to 21 us with the step limit varied, the largest
+   excursion after 19 us reached 7.6 V to 3.1e6 V with a 10 ns reset edge, 4.8 V to 390 V with
+   100 ns, up to 2.4e14 V (and one stop) with 1 us, and none at all with the reset held off. The
+   flip-flop only loads out, so its reset is now tied high like its D in every bench.
+
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below
    its baseline, and the next injection then did not fire. Gmin stepping is back, and the search
