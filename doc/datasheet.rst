@@ -99,7 +99,8 @@ Ports
      - 1 uA sunk by the bias, made as 0.4 V over an rppd resistor
    * - ikrum
      - input
-     - 16 nA Krummenacher tail current sunk by the bias
+     - Krummenacher tail current sunk by the bias: 16 nA (standard setting) or 64 nA (high-rate
+       setting), changed only while counting is gated (see Krummenacher setting)
    * - vref, vth
      - output
      - amplifier baseline and global threshold, made inside, for probing only
@@ -108,7 +109,8 @@ Ports
      - detector node (250 fF and the detector current)
    * - inj, vinj
      - input
-     - injection strobe (logic level) and injection level (0 V to 0.35 V)
+     - injection strobe (logic level) and injection level (0 V to 0.35 V). The charge is injected
+       on the rising edge of inj. Change vinj only while inj is high (see Injection level)
    * - code0 to code3
      - input
      - trim code, logic levels, code3 the MSB
@@ -203,6 +205,121 @@ of nominal Cinj (2.992 fF) times vinj, except the pixels' dispersion, which is i
 At the slow corners, where cap_cmim is about 9% above nominal, a trimmed pixel therefore fires at
 about 1640 e- of detector charge, and at the fast corner at about 1370 e-. The dispersion about
 that level is what the specification holds.
+
+Injection level
+---------------
+
+While inj is low, the far plate of Cinj sits on vinj through its switch, so vinj is a second input
+of the pixel with a gain of about Cinj/Cf. A downward step of vinj then acts as a hit. A 0.35 V step
+down in 1 ns raises amp_out by 68 mV to 71 mV and gives one pulse at every corner (vinj bench
+with inj low, `signoff sim` at commit 40a1f5d; row vinj_step_unstrobed reports it at typical).
+Upward steps dip amp_out and give no pulse.
+
+You must therefore change vinj only while inj is high. The plate then sits on vss and the vinj
+switch is open, and the same 0.35 V step moves amp_out by 0.70 mV to 0.78 mV with no pulse at any
+corner (row vinj_step_strobed). Raising inj injects the charge that vinj holds, so gate the
+pixel's counter while you do it. After a search, raise inj with the counter gated, set vinj to
+its next level (0 V to end), and lower inj. A slow ramp with inj low is not a safe substitute: a
+ramp of 0.35 V over 3 us still raises amp_out by 3.6 mV at typical, which is most of the margin of
+a pixel trimmed to code 0.
+
+Krummenacher setting
+--------------------
+
+The return current of the feedback is about ikrum/2. At the standard setting of 16 nA a 27800 e-
+hit keeps the channel busy for about 0.7 us, and the channel counts about half of a 60 MeV-like
+stream at 1 MHz. At the high-rate setting of 64 nA the return is four times faster. The rows of
+the specification hold at 16 nA, and the high-rate setting has rows of its own (results below),
+some of which the present amplifier misses (signoff/pending).
+
+Changing ikrum disturbs the amplifier. Stepping up, amp_out first falls 67 mV to 86 mV below vref,
+so small hits are missed and a search started at once would lose its MSB. Stepping down, C_F still
+holds the larger mirror current, amp_out rises by 0.43 V to 0.51 V, and the comparator gives one
+or two pulses with no hit. Change the setting this way:
+
+1. Gate the pixel's counter and hold any search.
+2. Change ikrum.
+3. Wait until amp_out has settled (table below), then count or search.
+
+SWITCH_TABLE
+
+Benches
+-------
+
+The channel benches are plain ngspice decks in benches/, and benches/fixture.inc holds the
+sources that they share. Every bias and signal reaches the channel through a real source
+impedance, hits are trapezoids of 1 ns edges and 10 ns length, and out drives a kit
+sg13g2_dfrbpq_1 as the counter's first flip-flop. Its D is tied high, so its clock pin loads out
+as in a counter while its latches stay still. Pulses are counted by tilecount/pulses.py as rising
+edges of out through vdd/2. The fixture's deck parameter ikrum (16 nA) is the Krummenacher setting,
+and the rows of the high-rate setting set it to 64 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+   * - inject
+     - ten injected 3500 e- test charges 2 us apart, then ten empty windows, code 8
+   * - hits
+     - supply ramp, 50 us of settling (the run fails unless amp_out is within 1 mV of vref at the
+       first hit), ten 3500 e- detector hits and ten empty windows, supply power
+   * - recovery
+     - 27800 e- detector hit, then 3500 e- one gap later (1 us, or 300 ns at the high-rate setting)
+   * - noise
+     - .noise at amp_out from 100 Hz to 10 GHz over the peak gain of a 3500 e- hit, with the noise
+       of the csa, krummenacher, replica string, bias and comparator groups
+   * - stability
+     - loop gain broken at the csa input gate by Middlebrook's double injection, crossover and
+       phase margin
+   * - trim
+     - one mismatch sample: injected thresholds at codes 0 and 15 by bisection (a command,
+       tilecount/trim_search.py), code that reaches 1500 e-
+   * - noisy
+     - ten 3500 e- hits with a seeded transient noise source scaled to the .noise result
+   * - rate
+     - a seeded Poisson stream of 100 60 MeV-like detector hits at 1 MHz
+       (tests/cases/rate_1mhz.inc, written by tests/cases/make_rate_stream.py with seed 6021):
+       count ratio, the ratio of an ideal 0.1 us non-paralyzable counter on the same stream, and
+       the median of amp_out - vref over the 30 ns before each hit (tilecount/rate.py)
+   * - switching
+     - ikrum stepped from 16 nA to 64 nA at 2 us and back at 52 us with no hit: time until amp_out
+       stays within 1 mV of vref, and pulses in an empty 10 us window from then
+       (tilecount/switching.py)
+   * - leakage
+     - command (tilecount/leakage.py): the largest DC detector leakage at which four 3500 e- hits
+       are counted once each and four empty windows stay empty, by bisection to 0.125 nA, at codes
+       8 and 0
+   * - vinj
+     - vinj steps down from 0.35 V to 0 V in 1 ns at 3 us, with inj high from 1 us to 6 us or low
+   * - model
+     - command (tilecount/model.py): block runs of the amplifier, comparator, DAC and injection
+       switch, the model's fit to them, and the injected thresholds of model and transistors at
+       codes 0 and 15
+   * - pixels
+     - command (tilecount/pixels.py): one mismatch sample as a model pixel, searched by
+       trim_search.sv through d_cosim and swept over every code, thresholds in detector charge
+   * - logic
+     - command (tilecount/logic.py): the Icarus search bench and reset test in tests/logic
+   * - flow
+     - command (tilecount/flow.py): the OpenROAD flow of the search logic, setup and hold slack at
+       the slow and fast corners with a 5% derate, and the router's violations
+   * - levels
+     - saturation margin of the stacked devices of csa, krummenacher and comparator
+       (benches/crossed.toml, schematic)
+   * - deadtime
+     - dead time after a large hit, by bisection (benches/crossed.toml)
+   * - supplystep
+     - smallest vdd step that counts, by bisection (benches/crossed.toml)
+
+Each drawn cell has a block bench of its own in benches/blocks, run by its configuration in
+signoff/: csa_gain.sp, krummenacher_return.sp, comparator_delay.sp and trim_dac_lsb.sp. They take
+the baseline from benches/blocks/baseline.inc, a copy of the input device at its current with the
+baseline 0.12 V below it, so that it follows the corner as in the channel. The other decks in
+benches/blocks are hand-run (`make block`) and still use a fixed vdd - 0.6 V.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the ENC is an
+estimate from .noise, and the noisy bench uses a bench noise source in series with the detector.
 
 Results
 -------

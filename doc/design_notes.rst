@@ -207,7 +207,7 @@ NaN behind the remaining time-step stops
    5d3e899).
 
 Reset release of the counter's flip-flop
-   With trtol=1 in place, `make crossed` at commit 8b87b31 stopped once in 64 runs: the hits bench
+   With trtol=1 in place, `make crossed` at commit 8b87b31 stopped in one of its 96 runs: the hits bench
    with a 1 us supply ramp at ss, -20 C, res and cap bcs, 1.08 V, 64 nA, at 20.0003 us, where the
    flip-flop's reset was released. The same probe showed the excursions in the flip-flop's own
    nodes (net6, Db, net8 to net10), which carry no wiring capacitance in the kit's netlist, as its

@@ -7,7 +7,10 @@ case that fails, how much it matters, the change made to the plan, and the bench
 covers it now. Findings R1 to R9 come from the first review, and R10 and R11 from a second
 reading of the plan. Findings L1 to L5 come from runs of the first landing at its corners and at
 crossings of the specification's ranges, and RV1 to RV5 from a reading of the plan's first
-revision, which makes the baseline from a replica of the input device.
+revision, which makes the baseline from a replica of the input device. Findings S1 to S9 come from
+runs of the second landing under the conditions of its use (streams of hits, leakage, setting
+changes, passives crossings, injection-level steps), and RW1 to RW5 from a reading of the plan's
+second revision, which adds the high-rate setting.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +201,115 @@ revision, which makes the baseline from a replica of the input device.
        one of its own. The string is its own group of the noise bench, 162 uV of 1982 uV rms at
        amp_out at typical (noise bench, extracted core), under 1% of the noise power.
      - noise bench, group string, at the four corners (CI run of 77cc7eb)
+   * - S1
+     - Seeded Poisson streams of 60 MeV-like hits at 1 MHz are counted 0.52 of the time at
+       typical, and 0.75 with ikrum at 48 nA or 64 nA on the same circuit.
+     - limits the use at clinical rates
+     - ikrum became a deck parameter and 64 nA the first high-rate setting, with rows of its own.
+       A rate bench counts a seeded stream of 100 hits at 1 MHz and prints the count ratio, the
+       ideal 0.1 us counter's ratio and the median baseline before each hit. The channel counts
+       0.768 at 64 nA, below 0.8, so the row stays open until the amplifier is made faster.
+     - rows rate_count_ratio_high_rate (open), rate_count_ratio_high_rate_worst and
+       rate_count_ratio_standard of signoff/tilecount.toml; `make rate` (300 hits at 0.25 MHz to
+       2 MHz, both settings, tt and ss 70 C)
+   * - S2
+     - The amplifier's loop crosses over at 3.3 MHz to 3.7 MHz against the plan's 15 MHz, so a
+       hit peaks at about 0.66 of Q/Cf and every figure in electrons is 1.5 times larger.
+     - costs margin; blocks the ENC stretch
+     - open: a faster amplifier (loop crossover of at least 8 MHz, peak gain of at least
+       11 uV/e- at every corner) is the next design change
+     - stability bench (crossover_hz and phase_margin_deg) and noise bench (gain_uv_per_e) at
+       both settings, rows csa_phase_margin, csa_phase_margin_high_rate, enc and enc_high_rate
+   * - S3
+     - After 83400 e- the channel is busy for 1.86 us and then rests 10 mV to 13 mV below vref for
+       over a microsecond.
+     - costs count rate
+     - The high-rate setting divides the return time by four. Dead times are measured at both
+       settings.
+     - `make deadtime` at both settings, table and plot in the datasheet
+   * - S4
+     - The comparator and Krummenacher input pairs are drawn side by side, not in a
+       common-centroid order, so a linear gradient gives a systematic offset.
+     - costs matching
+     - open: both pairs are to be interdigitated in a common-centroid order with end dummies when
+       they are redrawn for the faster amplifier
+     - layout PNGs; LVS and the channel rows on the extracted core
+   * - S5
+     - The README no longer opened with the block diagram and results, CI did not print the open
+       items, and the datasheet's crossing, dead-time and supply-step tables came from an older
+       commit than the signed-off one.
+     - documentation
+     - The README opens with the IP, its block diagram and a results table that names its run.
+       `.ci/run` prints signoff/pending at its end, pass or fail. The recorded targets were rerun
+       on the commit that the datasheet cites.
+     - README; CI log; datasheet tables
+   * - S6
+     - The comparator's trip and release put notches of about 5 mV on amp_out through its input
+       pair's gate-drain capacitance.
+     - cosmetic unless it doubles a count
+     - No change. It is kept in view for the resized comparator input pair.
+     - noisy bench, rows noisy_hits_once and noisy_empty at the four corners
+   * - S7
+     - At ss, 70 C with res and cap bcs the hits bench stopped with "timestep too small" (fourth
+       hit at 1.08 V, inside the counter flip-flop at 1.32 V), and a 1 us supply ramp at typical
+       stopped inside the flip-flop.
+     - a bench that cannot run is a failed check
+     - The cause was a NaN. Long steps into comparator edges sent Newton's iterates on the light
+       nodes of the comparator's output stage and the flip-flop's clock tens to millions of
+       volts out of the rails (the kit's PSP model has no voltage limiting), an overflow made the
+       solution NaN, and ngspice restarted every shorter step from it (doc/design_notes.rst). The
+       fixture sets trtol=1, which shortens the step ahead of an edge. The two missing passives
+       crossings and a 1 us supply ramp are now part of `make crossed`.
+     - `make crossed` at all 16 crossings; every CI bench
+   * - S8
+     - A DC detector leakage moves the rest level up by about 4.7 mV per nA, so at 4 nA the
+       channel counts nothing at ss, 70 C and counts noise at ff, -20 C.
+     - an irradiated sensor stops the pixel or makes it count noise
+     - The leakage bench finds by bisection the largest leakage at which 3500 e- hits still
+       count once with empty windows empty, at codes 8 and 0 and both settings. The targets of
+       4 nA and 12 nA at code 8 are stretch rows and are missed today.
+     - rows leakage_stretch, leakage_high_rate_stretch, leakage_code0 and
+       leakage_code0_high_rate (tt and ss 70 C in CI); `make leakage` at every corner
+   * - S9
+     - With inj low the far plate of Cinj sits on vinj, so a 0.35 V downward step of vinj raises
+       amp_out by about 70 mV and gives a pulse at every corner.
+     - a false count at each downward step of vinj
+     - The rule is stated in the datasheet's port table and trim procedure: change vinj only
+       while inj is high. The plate then sits on vss and the vinj switch is open, and amp_out
+       moves by less than 1 mV.
+     - vinj bench: row vinj_step_strobed at the four corners, and row vinj_step_unstrobed, which
+       reports the forbidden case at typical
+   * - RW1
+     - A count ratio of 0.8 at 1 MHz needs a mean busy time of 223 ns or less, so k_r must be at
+       least 4, and a 50-hit figure scatters by about 0.06.
+     - blocks the count-ratio row at k_r of 3 or less
+     - k_r = 4 (64 nA). The rate bench uses 100 hits in CI and `make rate` 300 hits.
+     - rate bench; `make rate`
+   * - RW2
+     - The Krummenacher zero costs phase margin, more at the high-rate setting, where it rises
+       with the pair's gm.
+     - blocks a 60 deg margin at the high-rate setting
+     - open: the margin at 64 nA is 28 deg to 47 deg, and the row stays open until the faster
+       amplifier and a pair whose gm rises slower than its tail current are in place
+     - row csa_phase_margin_high_rate (open)
+   * - RW3
+     - Stepping ikrum down leaves the filter capacitor holding the larger current, which gives a
+       pulse with no hit; stepping up leaves amp_out below vref, so a search started at once loses
+       its MSB.
+     - a false count per switch; a wrong trim
+     - The setting is changed only while counting is gated, and counting or the search waits for
+       the settling time that the switching bench measures in each direction.
+     - switching bench, rows switch_up_settle, switch_up_pulses, switch_down_settle (open at tt
+       and ss 70 C) and switch_down_pulses at the four corners
+   * - RW4
+     - At an 8 MHz crossover the peak reaches about 0.78 of Q/Cf, so 12.5 uV/e- at the slow
+       corners would need 25 MHz to 30 MHz.
+     - the gain budget fails at ss
+     - Peak gain of at least 11 uV/e- at every corner is the budget of the faster amplifier.
+     - noise bench prints gain_uv_per_e at both settings
+   * - RW5
+     - The plan's formula for the baseline shift between hits left out the net current at `in`.
+     - wrong remedy in the plan
+     - The rate bench prints the median of amp_out - vref before each hit at the high-rate
+       setting; no filter hold was built.
+     - row rate_baseline_high_rate
