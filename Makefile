@@ -104,24 +104,25 @@ deadtime: deps netlists gds
 	  signoff sim benches/crossed.toml deadtime --corner ff_m20C_1v32 --at temp=70 --at vdd=$$vdd --at ikrum=64e-9 \
 	    --out build/deadtime/high_rate/ff_70C_$$vdd > build/deadtime/high_rate/ff_70C_$$vdd.txt & \
 	done; wait
-	grep -h "^deadtime " build/deadtime/*.txt build/deadtime/high_rate/*.txt
+	bash -c 'source benches/report.sh; status=0; report_runs build/deadtime "^deadtime .*dead_time_83400e_ns=" || status=1; \
+	  report_runs build/deadtime/high_rate "^deadtime .*dead_time_83400e_ns=" || status=1; exit $$status'
 
-# leakage tolerance at codes 8 and 0 at every corner and both settings, outside CI; logs in build/leakage
+# leakage tolerance at codes 8 and 0 at every corner, outside CI; each run also takes the high-rate
+# setting from its rows; logs in build/leakage
 leakage: deps netlists gds
 	@mkdir -p build/leakage
 	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
 	  signoff sim signoff/tilecount.toml leakage --corner $$corner --out build/leakage/$$corner > build/leakage/$$corner.txt & \
-	  signoff sim signoff/tilecount.toml leakage --corner $$corner --at ikrum=64e-9 \
-	    --out build/leakage/$${corner}_high_rate > build/leakage/$${corner}_high_rate.txt & \
 	done; wait
-	grep -h "^leakage " build/leakage/*.txt
+	bash -c 'source benches/report.sh; report_runs build/leakage "^leakage .*tolerance_code0_na="'
 
 # smallest vdd step that counts, outside CI; logs in build/supplystep
 supplystep: deps netlists gds
 	@mkdir -p build/supplystep
 	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
-	  signoff sim benches/crossed.toml supplystep --corner $$corner --out build/supplystep/$$corner | tee build/supplystep/$$corner.txt; \
-	done
+	  signoff sim benches/crossed.toml supplystep --corner $$corner --out build/supplystep/$$corner > build/supplystep/$$corner.txt & \
+	done; wait
+	bash -c 'source benches/report.sh; report_runs build/supplystep "^supplystep .*supply_step_down_mv="'
 
 # channel benches on the schematic of every cell at the four corners, outside CI; logs in build/schematic
 schematic: deps netlists model

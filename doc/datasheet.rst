@@ -155,31 +155,14 @@ ikrum. The benches feed vdd through 0.1 Ohm with 10 pF of decoupling. After the 
 allow 50 us before the first hit. The Krummenacher feedback charges `in` at ikrum/2 or less and
 C_F must settle, and the hits bench fails unless amp_out is within 1 mV of vref at its first hit.
 
-The channel draws 21.1 uW at typical (hits bench, CI run of 77cc7eb).
+The channel draws 21.1 uW at typical (hits bench, CI run of 765e51d).
 
 The detector node is held by the detector capacitance while the input device's source follows
 vdd, so a fast upward step of vdd acts as a charge. A step of about 0.9 mV with a 1 ns edge gives a
 count. You must keep fast steps and noise on the analog supply well below that, which needs the
 supply decoupled close to the pixels. Slow drift is followed by the Krummenacher feedback.
 
-.. list-table:: Smallest vdd step with a 1 ns edge that gives a pulse (make supplystep at commit 4850a24, extracted core, code 8, bisection to 0.08 mV)
-   :header-rows: 1
-
-   * - Step
-     - tt 27 C 1.20 V
-     - ss 70 C 1.08 V
-     - ss -20 C 1.08 V
-     - ff -20 C 1.32 V
-   * - upward
-     - 0.94 mV
-     - 1.02 mV
-     - 1.09 mV
-     - 0.94 mV
-   * - downward
-     - 18.0 mV
-     - 16.5 mV
-     - 18.0 mV
-     - 17.1 mV
+.. include:: recorded/supplystep.rst
 
 Trimming
 --------
@@ -187,7 +170,7 @@ Trimming
 The threshold of a pixel is the charge at which amp_out crosses bl. It rises with the code by
 one trim step of 1.34 mV to 1.43 mV at bl, 126 e- to 137 e- of injected charge. Untrimmed, at
 code 8, thresholds spread by 158 e- to 200 e- rms over the corners (pixels bench, CI run of
-77cc7eb). The search sets each pixel to the code whose threshold lies nearest 1500 e-.
+765e51d). The search sets each pixel to the code whose threshold lies nearest 1500 e-.
 
 To trim a pixel, set vinj to 1500 e- plus half a trim step of nominal Cinj, q (1500 + 65) / Cinj
 = 83.8 mV at typical (the pixels bench takes the step of the corner's model, 131 e- at typical),
@@ -196,7 +179,9 @@ the MSB. Each step sets the trial code, waits 1 us (10 clocks) for bl to settle,
 500 ns (5 clocks), and keeps the trial bit when out pulsed. The pulse is caught by a flip-flop
 clocked by out, which is held clear until the strobe, and reaches the clock domain through two
 flip-flops. The flag is sampled 2 clocks after inj falls, and the step ends 1 us after inj fell.
-A search takes 100 clocks (10 us), after which code holds the result and done is high. Because
+A search takes 100 clocks (10 us), after which code holds the result and done is high. Raising
+vinj before a search is safe with inj low, because an upward step only dips amp_out. Return vinj
+to 0 V after the search only while inj is high, with the counter gated (Injection level). Because
 the charge is half a step above 1500 e-, the last code that fires is the nearest code, not the one
 below it.
 
@@ -235,13 +220,49 @@ some of which the present amplifier misses (signoff/pending).
 Changing ikrum disturbs the amplifier. Stepping up, amp_out first falls 67 mV to 86 mV below vref,
 so small hits are missed and a search started at once would lose its MSB. Stepping down, C_F still
 holds the larger mirror current, amp_out rises by 0.43 V to 0.51 V, and the comparator gives one
-or two pulses with no hit. Change the setting this way:
+or two pulses with no hit (table below). Change the setting this way:
 
 1. Gate the pixel's counter and hold any search.
 2. Change ikrum.
 3. Wait until amp_out has settled (table below), then count or search.
 
-SWITCH_TABLE
+.. list-table:: Settling after a change of ikrum (switching bench, CI run of 765e51d, extracted core, no hit)
+   :header-rows: 1
+
+   * - Step
+     - tt 27 C 1.20 V
+     - ss 70 C 1.08 V
+     - ss -20 C 1.08 V
+     - ff -20 C 1.32 V
+   * - 16 nA to 64 nA: time to stay within 1 mV of vref
+     - 10.8 us
+     - 12.6 us
+     - 10.0 us
+     - 9.1 us
+   * - 16 nA to 64 nA: amp_out - vref, lowest
+     - -76.5 mV
+     - -85.7 mV
+     - -67.2 mV
+     - -66.7 mV
+   * - 64 nA to 16 nA: time to stay within 1 mV of vref
+     - 21.9 us
+     - 27.3 us
+     - 18.8 us
+     - 16.9 us
+   * - 64 nA to 16 nA: amp_out - vref, highest
+     - 436 mV
+     - 437 mV
+     - 506 mV
+     - 428 mV
+   * - 64 nA to 16 nA: pulses before settling, with no hit
+     - 1
+     - 2
+     - 1
+     - 1
+
+No pulse falls in the empty 10 us window that follows the settling time at any corner, in either
+direction. Allow 15 us after a step up and 30 us after a step down. The project's row of 20 us
+after a step down is missed at tt and ss, 70 C and stays open in signoff/pending.
 
 Benches
 -------
@@ -324,216 +345,33 @@ estimate from .noise, and the noisy bench uses a bench noise source in series wi
 Results
 -------
 
-Every figure below names its run. "Extracted" figures come from the CI run of 77cc7eb
-(`.ci/run` in a fresh clone, 23 minutes on 8 cores), in which the four drawn cells are
-simulated from their extracted layouts (capacitance only) and bias_bank, inject_switch and the
-counter flip-flop from their netlists. "Schematic" figures come from `make schematic` at
-commit 16db643, with every cell on its schematic; the channel's circuits are unchanged in 77cc7eb. "Model" figures come from the Verilog-A model
-(model/tilecount.va), fitted at each corner to block runs of the same netlists.
+Every figure below names its run. The rows table is written by doc/results.py from the
+values of the CI run of 765e51d (`.ci/run` in a fresh clone, 42 minutes on 8 cores), in which the four drawn
+cells are simulated from their extracted layouts (capacitance only) and bias_bank,
+inject_switch and the counter flip-flop from their netlists. "Schematic" figures come from
+`make schematic` at commit 16db643, with every cell on its schematic. "Model" figures come from
+the Verilog-A model (model/tilecount.va), fitted at each corner to block runs of the same
+netlists. Tables that name the CI run of 77cc7eb come from the same circuits before the bench
+fixture set trtol=1 (doc/design_notes.rst). Where both runs hold a row, the ENC moved by
+less than 0.2 e-, the phase margin by less than 0.1 deg and the trim range by less than 0.03
+codes. The trimmed dispersion moved by up to 3 e- (46.8 e- to 43.8 e- at typical), because the
+offset fits of a few model pixels changed.
 
-.. list-table:: Rows of the specification (extracted core, model and logic, CI run of 77cc7eb)
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt 27 C 1.20 V
-     - ss 70 C 1.08 V
-     - ss -20 C 1.08 V
-     - ff -20 C 1.32 V
-     - Status
-   * - injected 3500 e- hits counted once (inject)
-     - 10 of 10
-     - 10
-     -
-     -
-     -
-     - met
-   * - pulses in empty windows after injected hits
-     - 0
-     - 0
-     -
-     -
-     -
-     - met
-   * - detector hits of 3500 e- counted once (hits)
-     - 10 of 10
-     - 10
-     - 10
-     - 10
-     - 10
-     - met
-   * - pulses in ten empty 2 us windows (hits)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - met
-   * - pulses from a 27800 e- hit (recovery)
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - met
-   * - own pulse of a 3500 e- hit 1 us later
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - met
-   * - ENC, estimate from .noise (e- rms)
-     - at most 250
-     - 187
-     - 202
-     - 180
-     - 172
-     - met
-   * - ENC, stretch (e- rms)
-     - at most 150
-     - 187
-     - 202
-     - 180
-     - 172
-     - missed
-   * - phase margin of the amplifier loop (deg)
-     - at least 60
-     - 69.4
-     - 74.8
-     - 70.3
-     - 62.3
-     - met
-   * - target code, mean - 3 sigma to mean + 3 sigma (trim, 20 samples)
-     - 0 to 15
-     - 3.6 to 11.5
-     - 3.8 to 12.3
-     - 3.5 to 10.5
-     - 3.3 to 10.6
-     - met
-   * - supply power (uW)
-     - at most 40
-     - 21.1
-     -
-     -
-     -
-     - met
-   * - model against transistors at code 0 (%)
-     - at most 10
-     - 3.8
-     - 1.2
-     - 3.1
-     - 5.3
-     - met
-   * - model against transistors at code 15 (%)
-     - at most 10
-     - 2.9
-     - 1.9
-     - 3.9
-     - 3.8
-     - met
-   * - dispersion after trim, model pixels (e- rms, 20 samples)
-     - at most 60
-     - 46.8
-     - 36.0
-     - 38.9
-     - 29.3
-     - met
-   * - dispersion after trim, stretch (e- rms)
-     - at most 35
-     - 46.8
-     - 36.0
-     - 38.9
-     - 29.3
-     - met at ff only
-   * - dispersion at code 8, untrimmed (e- rms)
-     - reported
-     - 177
-     - 200
-     - 175
-     - 158
-     -
-   * - search against the brute-force sweep (LSB, worst of 20)
-     - at most 1
-     - 1
-     - 0
-     - 0
-     - 0
-     - met
-   * - failed checks of the search bench, unknown outputs after reset
-     - 0, 0
-     - 0, 0
-     -
-     -
-     -
-     - met
-   * - setup and hold slack of the routed search logic, slow and fast, 5% derate (ns)
-     - at least 0
-     - 78.2, 0.131
-     -
-     -
-     -
-     - met
-   * - router violations of the search logic
-     - 0
-     - 0
-     -
-     -
-     -
-     - met
-   * - hits counted once with transient noise matched to .noise (noisy)
-     - 10 of 10
-     - 10
-     - 10
-     - 10
-     - 10
-     - met
-   * - pulses in five empty 1 us windows with that noise
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - met
+.. include:: results.rst
 
 The counting, ENC, phase margin, trim and power rows run on the extracted analog core. The model
 rows compare the fitted model with the extracted channel. The dispersion and search rows run on
 model pixels, each made from one mismatch sample of the extracted channel and searched by
-trim_search.sv in Icarus through ngspice's d_cosim. Their thresholds are in detector charge. In
-one pixel of the 80 (typical, sample 17), the search ended on code 10 and the sweep found code 11
-nearest. The two codes lay 66.1 e- below and 66.1 e- above 1500 e-, which is within the sweep's
-0.9 e- bisection step. The logic rows come from Icarus and the flow rows from the routed
+trim_search.sv in Icarus through ngspice's d_cosim. Their thresholds are in detector charge. In the
+CI run of 765e51d the search ended on the sweep's nearest code in all 80 pixels. The logic rows come from Icarus and the flow rows from the routed
 layout of the search logic. The noisy rows are the project's own: ten hits 1 us apart with a seeded
 transient noise source in series with the detector, scaled to the .noise result.
 
 The fast and hot crossing is not a locked corner, and it leaves the least headroom, so the same
-CI run holds the counting, recovery and trim rows there at both supplies.
+CI run holds the counting, recovery and trim rows there at both supplies (conditions temp=70 and
+vdd=1.08 or 1.32 in the table). The rows with ikrum=6.4e-08 are the high-rate setting.
 
-.. list-table:: Rows at ff, 70 C (extracted core, CI run of 77cc7eb)
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - 1.08 V
-     - 1.32 V
-   * - detector hits counted once
-     - 10 of 10
-     - 10
-     - 10
-   * - pulses in empty windows
-     - 0
-     - 0
-     - 0
-   * - pulses from a 27800 e- hit, own pulse of the next hit
-     - 1, 1
-     - 1, 1
-     - 1, 1
-   * - target code, mean - 3 sigma to mean + 3 sigma
-     - 0 to 15
-     - 3.1 to 12.4
-     - 3.4 to 12.5
-
-.. list-table:: Other figures of the same run
+.. list-table:: Other figures of the CI run of 77cc7eb
    :header-rows: 1
 
    * - Figure
@@ -662,16 +500,23 @@ loaded alone (slow 1.08 V 125 C, fast 1.32 V -40 C) and the parasitics of OpenRC
 for the platform hold one nominal RC corner, so both timing corners use the same wiring RC. The
 worst hold slack is the removal check of rst_n at the fast corner.
 
-Four planted faults are caught in the same run: two netlist slips in the channel (comparator
+Four planted faults are caught in that run and again in the CI run of 765e51d: two netlist slips in the channel (comparator
 inputs swapped, Krummenacher inputs swapped) by the injected hits at typical, a comparator whose
 inn sits on vth instead of bl by the model bench at code 15 (447.8% off at typical, because the
 block runs still show the DAC's steps), and a search that samples its synchroniser two clocks
 early by the logic bench. An open via in the csa drawing is caught by LVS.
 
-CI took 23 minutes on 8 cores. A trim sample took 19 s to 33 s on average and 38 s at most
-against the plan's 30 s, a pixels sample 55 s to 85 s on average and 97 s at most against 30 s,
-a noisy run 80 s to 86 s against 60 s, and a model run 47 s to 54 s, read from the file times of
-each run folder. These overruns are listed in signoff/pending.
+The CI run of 765e51d took 42 minutes on 8 cores, against the 30 minutes that CI aims at. Its
+channel sign-off alone took 38 minutes for about 289 core-minutes of runs, and the trim and
+pixels samples are 79% of them. A trim sample took 40 s to 48 s on average and 61 s at most
+against the plan's 30 s, a pixels sample 89 s to 116 s on average and 138 s at most against
+30 s, a noisy run 154 s to 163 s, a model run 66 s to 95 s, a leakage bisection 217 s to 272 s
+and a rate run 124 s to 179 s, read from the file times of each run folder. In the CI run of 77cc7eb a trim
+sample took 19 s to 33 s and a pixels sample 55 s to 85 s. On this machine, three trim runs of
+commit f2ac41f with two samples each, run side by side with the same runs of 765e51d, took 74 s
+against 81 s, so most of that growth comes from the machine and about a tenth from the changes
+since. The benches of the high-rate setting, rate, switching, leakage and vinj add about
+35 core-minutes. These overruns are listed in signoff/pending.
 
 .. list-table:: Schematic against extracted core (`make schematic` at commit 16db643 against the CI run of 77cc7eb)
    :header-rows: 1
@@ -735,8 +580,9 @@ samples. The same sample passes on the extracted core. It is listed in signoff/p
 Plots
 -----
 
-The plots are drawn by doc/plots.py (`make plots`) from the spec folder of the CI run of 77cc7eb
-and from `make deadtime` at commit 4850a24.
+The plots are drawn by doc/plots.py (`make plots`) from the spec folder of the CI run of 765e51d
+and from `make deadtime` at commit 765e51d, which gives the dead time at both settings. The count
+ratio plot below is drawn by tilecount/rate_table.py in `make rate`.
 
 .. image:: plots/pulse_shape.png
 .. image:: plots/threshold_code.png
@@ -746,166 +592,80 @@ and from `make deadtime` at commit 4850a24.
 Large hits
 ----------
 
-After a large hit the amplifier returns at ikrum/2, about 0.7 us for 27800 e-. The dead time is
-the least spacing after a large detector hit at which a 3500 e- hit gives its own pulse, found by
-bisection to 46 ns (`make deadtime` at commit 4850a24, extracted core, code 8).
+After a large hit the amplifier returns at about ikrum/2, so a 27800 e- hit keeps the channel busy
+for about 0.7 us at 16 nA and about 0.33 us at 64 nA. The dead time is the least spacing after a
+large detector hit at which a 3500 e- hit gives its own pulse, found by bisection to 46 ns (extracted
+core, code 8).
 
-.. list-table:: Dead time after a large hit
-   :header-rows: 1
+.. include:: recorded/deadtime.rst
 
-   * - Large hit
-     - tt 27 C 1.20 V
-     - ss 70 C 1.08 V
-     - ss -20 C 1.08 V
-     - ff -20 C 1.32 V
-     - ff 70 C 1.08 V
-     - ff 70 C 1.32 V
-   * - 27800 e-
-     - 699 ns
-     - 745 ns
-     - 699 ns
-     - 653 ns
-     - 699 ns
-     - 699 ns
-   * - 55600 e-
-     - 1252 ns
-     - 1298 ns
-     - 1252 ns
-     - 1252 ns
-     - 1298 ns
-     - 1298 ns
-   * - 83400 e-
-     - 1806 ns
-     - 1852 ns
-     - 1806 ns
-     - 1759 ns
-     - 1806 ns
-     - 1806 ns
+Count rate
+----------
+
+A hit that arrives while the channel is still busy with the one before is lost and extends the
+busy time, so the channel counts like a paralyzable counter. The rate runs count seeded Poisson
+streams of 60 MeV-like detector hits: log-normal charges with a mean of 27800 e- and a 95th
+percentile of 83400 e-, clipped below at 3500 e-, written by tests/cases/make_rate_stream.py with
+seed 6021. Hits closer than 20 ns count as one. The ideal ratio is what a non-paralyzable counter
+with 0.1 us of dead time counts on the same stream, and the baseline is the median of
+amp_out - vref over the 30 ns before each hit. The CI stream has 100 hits at 1 MHz, and its mean
+charge (32300 e-) lies above that of the 300-hit streams (30500 e-), so it counts a little lower.
+
+At 1 MHz the channel counts 0.50 (typical) and 0.48 (ss, 70 C) of the 300-hit stream at the
+standard setting, and 0.78 and 0.73 at the high-rate setting, where the ideal counter counts 0.94
+(`make rate` at commit f477767). At typical and 64 nA the CI stream of 100 hits at 1 MHz gives
+0.768, below the project's row of 0.8 (open in signoff/pending). The median baseline before a hit
+lies 0.5 mV to 9 mV below vref at 64 nA. At 16 nA and 2 MHz the channel is busy most of the time, so
+the median before a hit is about 450 mV above vref, inside the return of an earlier hit, and is
+no baseline. One run,
+0.25 MHz at typical and 64 nA, stopped in ngspice with "timestep too small" at 743 us and is
+listed in signoff/pending.
+
+.. include:: recorded/rate.rst
+
+.. image:: plots/count_ratio.png
+
+Detector leakage
+----------------
+
+The Krummenacher pair carries a DC leakage current at `in` as an imbalance, so amp_out rests
+above vref by about 4.7 mV per nA at 16 nA and about 1.6 mV per nA at 64 nA. The threshold is set
+from vref, so leakage eats the margin of the threshold, most of all in a pixel trimmed to a low
+code. The table gives the largest leakage (electrons into `in`, as a sensor's reverse current
+gives) at which four 3500 e- hits still count once each and four empty windows stay empty,
+found by bisection to 0.125 nA.
+
+At code 8 the channel tolerates 2.5 nA to 3.6 nA at 16 nA and 7.0 nA to 9.75 nA at 64 nA, short
+of the project's stretch targets of 4 nA and 12 nA. A pixel trimmed to code 0 tolerates only
+0.6 nA to 0.75 nA at 16 nA. Beyond its tolerance the channel either stops counting or fires
+several times per hit and in empty windows. At ff, -20 C, code 0 and 64 nA it gives two pulses
+per hit even with no leakage, because the amplifier rings at the high-rate setting, where its
+phase margin is 28 deg. The run at ss, -20 C and 16 nA stopped in ngspice ("timestep too small")
+in its trial at 1.25 nA and code 0, right after a trial at 1.5 nA in which the comparator fired
+several times per hit, so its cells read "run stopped". It is listed in signoff/pending.
+
+.. include:: recorded/leakage.rst
 
 Crossed corners
 ---------------
 
 Every crossing of the specification's ranges other than the four locked corners runs outside CI
 with `make crossed`, from benches/crossed.toml, which includes signoff/tilecount.toml and adds the
-passives crossed against the transistors. The table comes from one `make crossed` at commit
-4850a24 (about 22 minutes on 8 cores), whose circuit is the one signed off here. The core is
-extracted in every run except levels, which reads devices by name and so runs on the schematic.
-Its operating point does not depend on the extracted capacitance. The least margin is VDS minus
-VDSAT of every stacked device of the amplifier, the Krummenacher feedback and the comparator.
+passives crossed against the transistors at both temperatures. The core is extracted in every run
+except levels, which reads devices by name and so runs on the schematic. Its operating point does
+not depend on the extracted capacitance. The least margin is VDS minus VDSAT of every stacked
+device of the amplifier, the Krummenacher feedback and the comparator. Because the high-rate rows
+set ikrum, every hits and recovery run of `make crossed` also runs at 64 nA.
 
-.. list-table:: Crossings
-   :header-rows: 1
+Every run of `make crossed` at commit 765e51d ran through (49 minutes on 8 cores). At every
+crossing the channel counts 10 of 10 hits with no pulse in the empty windows, also after a 1 us
+supply ramp and at 64 nA, and the 3500 e- hit 1 us after 27800 e- gives its own pulse at codes 8
+and 15. At 64 nA the hit 300 ns after 27800 e- gives no pulse of its own at 7 of the 8 crossings
+at 70 C (all but ff, 70 C, 1.32 V), as at ss, 70 C in CI. The least margin is smallest at ff and
+70 C, where the Krummenacher tail and source device share the input device's VSG of about 0.31 V.
+Mean plus or minus 3 sigma of the target code stays within codes 3.1 to 13.3.
 
-   * - Crossing
-     - hits counted once
-     - pulses in empty windows
-     - 27800 e- pulses, next hit, code 8
-     - same at code 15
-     - least margin code 0 (mV)
-     - least margin code 15 (mV)
-     - target code, mean - 3 sigma to mean + 3 sigma
-   * - ff, res/cap wcs, 70 C, 1.08 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 21.0
-     - 21.0
-     - 3.6 to 11.7
-   * - ff, res/cap wcs, 70 C, 1.32 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 15.7
-     - 15.7
-     - 3.7 to 11.8
-   * - ff, -20 C, 1.08 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 58.4
-     - 54.2
-     - 3.2 to 10.5
-   * - ff, -20 C, 1.32 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 65.2
-     - 60.9
-     - 3.3 to 10.6
-   * - ff, 70 C, 1.08 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 23.7
-     - 23.7
-     - 3.1 to 12.4
-   * - ff, 70 C, 1.32 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 18.6
-     - 18.6
-     - 3.4 to 12.5
-   * - ss, -20 C, 1.08 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 38.4
-     - 38.4
-     - 3.5 to 10.5
-   * - ss, -20 C, 1.32 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 42.0
-     - 42.0
-     - 3.6 to 10.6
-   * - ss, 70 C, 1.08 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 21.5
-     - 21.5
-     - 3.8 to 12.3
-   * - ss, 70 C, 1.32 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 27.9
-     - 27.9
-     - 3.9 to 12.4
-   * - ss, res/cap bcs, -20 C, 1.08 V
-     - 10
-     - 0
-     - 1, 1
-     - stopped
-     - 50.1
-     - 50.1
-     - 3.4 to 11.1
-   * - ss, res/cap bcs, -20 C, 1.32 V
-     - 10
-     - 0
-     - 1, 1
-     - 1, 1
-     - 54.1
-     - 54.1
-     - 3.6 to 11.2
-
-One run of the 60 counting runs stopped: recovery at ss, -20 C, res and cap bcs, 1.08 V and code 15
-stopped with "timestep too small" at 1.65 us, on the falling edge of out after the 27800 e- hit. The
-same run passes with the counter's flip-flop taken off out, and the same crossing passes at code 8
-and at 1.32 V. It is listed in signoff/pending. The least margin is smallest at ff and 70 C,
-where the Krummenacher tail and source device share the input device's VSG of about 0.31 V.
+.. include:: recorded/crossings.rst
 
 Layout
 ------
@@ -925,22 +685,31 @@ Limitations
 
 The following are not met, or not measured, and stay listed in signoff/pending.
 
+- At the high-rate setting (64 nA) the present amplifier misses four of the project's rows: the
+  phase margin is 28 deg to 47 deg against 60 deg, the ENC 243 e- to 262 e- against 250 e-, a
+  3500 e- hit 300 ns after 27800 e- gives no pulse of its own at ss, 70 C, and the count ratio
+  on 100 hits at 1 MHz is 0.768 against 0.8 at typical. The amplifier's loop crosses over at
+  3.3 MHz to 3.7 MHz, and the Krummenacher zero rises with the pair's gm, so the margin falls as
+  ikrum rises. At ff, -20 C, code 0 and 64 nA, the ringing gives two pulses per hit even with
+  no leakage (leakage tolerance 0 nA).
+- After ikrum steps from 64 nA back to 16 nA, amp_out takes 21.9 us (tt) and 27.3 us (ss, 70 C)
+  to settle, against the project's row of 20 us.
 - The ENC stretch of 150 e- rms is missed at every corner (172 e- to 202 e-). The Krummenacher
   feedback and the amplifier give most of the noise (noise groups above). The Krummenacher
   share, about sqrt(1.5 n k T Cf), does not fall with ikrum.
-- The dispersion stretch of 35 e- rms is met only at ff, -20 C (29.3 e- to 46.8 e-). The trim step of
-  126 e- to 137 e- alone gives about 38 e- rms of quantisation. A smaller step would narrow the
-  margin of the binding trim-range row, whose mean +/- 3 sigma already spans 3.1 to 12.5 codes at
-  ff and 70 C.
+- The dispersion stretch of 35 e- rms is met only at ff, -20 C (29.5 e- to 43.8 e-). The trim
+  step of 126 e- to 137 e- alone gives about 38 e- rms of quantisation.
+- The leakage tolerance at code 8 is 2.5 nA to 3.6 nA at 16 nA and 7.0 nA to 9.75 nA at 64 nA,
+  against the stretch targets of 4 nA and 12 nA. A pixel trimmed to code 0 tolerates less than
+  about 1 nA at 16 nA.
 - The least saturation margin over the crossings is 15.7 mV at ff, 70 C with res and cap wcs,
   against the project's own stretch of 50 mV.
-- One crossing run of 60 (recovery at ss, -20 C, res and cap bcs, 1.08 V, code 15) stopped in
-  ngspice with "timestep too small" on the falling edge of out.
-- The trim, noisy and pixels benches take longer than the plan's per-run budget.
+- CI took 42 minutes against its aim of 30 minutes, and the trim, noisy and pixels benches take
+  longer than the plan's per-run budget.
 - bias_bank and inject_switch are not drawn, so every channel figure has them on their
   schematics, and Cinj has had no DRC.
 - The flow times the search logic with one nominal wiring RC at both corners. The two clock-domain
   crossings of the search logic (the flag into the synchroniser and the clear of the catch
   flip-flop) are declared asynchronous and are not timed.
 - The model's comparator follows thresholds within 1% to 5%, but not the comparator's delay after
-  a large underdrive.
+  a large underdrive. The model has been fitted at the standard setting only.

@@ -182,7 +182,8 @@ Time-step failures after the replica baseline
    - The counting benches hold the step to 20 ns. A step of a fiftieth of the run ahead of a
      comparator edge stopped the inject bench.
 
-   One crossing run still stops on the falling edge of out (signoff/pending).
+   One crossing run still stopped on the falling edge of out. The cause behind all of these stops
+   was found later (below), and the reset edge has since been dropped as well.
 
 NaN behind the remaining time-step stops
    The stops kept coming back with any change to a deck (the recovery bench at typical stopped at
@@ -215,6 +216,15 @@ Reset release of the counter's flip-flop
    excursion after 19 us reached 7.6 V to 3.1e6 V with a 10 ns reset edge, 4.8 V to 390 V with
    100 ns, up to 2.4e14 V (and one stop) with 1 us, and none at all with the reset held off. The
    flip-flop only loads out, so its reset is now tied high like its D in every bench.
+
+Stops that remain
+   trtol=1 makes the stops rare but does not remove them. At commit 765e51d every run of
+   `make crossed` and every CI bench ran through, but `make rate` (commit f477767) stopped in one of
+   its 16 runs (0.25 MHz, tt, 64 nA, at 743 us of a 300-hit stream) and `make leakage` in one of
+   its 8 (ss, -20 C, 16 nA, in a trial right after one in which the comparator fired several
+   times per hit). Both are long runs with hundreds of comparator edges. The light nodes of the
+   comparator's output stage and of the kit flip-flop stay the weak point. Both stops are listed in
+   signoff/pending.
 
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below

@@ -63,7 +63,7 @@ second revision, which adds the high-rate setting.
      - Long narrow Krummenacher pair, comparator pair in weak inversion, a level table per
        extreme corner.
      - levels bench (saturation margin of every stacked device) at every crossing, codes 0 and
-       15, with the stretch row headroom (50 mV) of benches/crossed.toml (`make crossed` at commit 4850a24); least
+       15, with the stretch row headroom (50 mV) of benches/crossed.toml (`make crossed` at commit 765e51d); least
        margin 15.7 mV to 65.2 mV, so the stretch row is missed and listed
    * - R6
      - Keeping the last code that fires leaves a pixel half an LSB low on average.
@@ -113,7 +113,7 @@ second revision, which adds the high-rate setting.
        70 C, and amp_out rests within 0.5 mV of vref there.
      - rows hits_once_fast_hot, hits_empty_fast_hot, recovery_big_fast_hot,
        recovery_next_fast_hot and trim_range_fast_hot of signoff/tilecount.toml (ff, 70 C, both
-       supplies, CI run of 77cc7eb); `make crossed` at commit 4850a24
+       supplies, CI run of 77cc7eb); `make crossed` at commit 765e51d
    * - L1
      - At ff and 70 C, at both supplies, the input device needs only about 0.30 V of VSG, so
        with vref fixed at vdd - 0.6 V the Krummenacher source device runs into triode, amp_out
@@ -123,18 +123,18 @@ second revision, which adds the high-rate setting.
        length and current density, two rppd resistors and an NMOS sink, so vdd - vref tracks the
        input device's VSG plus about 0.12 V and vth - vref is a corner-free I R of 5 mV.
      - the five fast-and-hot rows of signoff/tilecount.toml (CI run of 77cc7eb); `make crossed` at
-       commit 4850a24
+       commit 765e51d
    * - L2
      - The hits bench stopped with "timestep too small" on vdd during the supply ramp (ss, 70 C,
        1.32 V) and at a hit (ss, -20 C, 1.08 V). A bench that cannot run is a failed check.
      - blocks the crossing runs
      - Each stop was reproduced from its own deck, and every one tried ran through with the kit
-       flip-flop taken off out. The flip-flop stays as the load of out with D tied high, hangs
-       from the channel's supply source and is held in reset only while the supply ramps. The
-       bench rail has 0.1 Ohm, and the counting benches hold the step to 20 ns. One crossing run
-       of 60 still stops and is listed.
+       flip-flop taken off out. The flip-flop stays as the load of out with D tied high and hangs
+       from the channel's supply source. The bench rail has 0.1 Ohm, and the counting benches
+       hold the step to 20 ns. The cause of the stops that remained was found later (S7): a NaN
+       left by Newton's iterates on light nodes, mended by trtol=1 and a reset tied high.
      - every counting bench at the four corners (CI run of 77cc7eb), and hits, recovery and trim
-       at every crossing (`make crossed` at commit 4850a24)
+       at every crossing (`make crossed` at commit 765e51d)
    * - L3
      - After 83400 e- (three times 27800 e-) a 3500 e- hit 1 us later gave no pulse, and the
        Krummenacher filter capacitor left about 18 mV of undershoot.
@@ -143,14 +143,14 @@ second revision, which adds the high-rate setting.
        C_F cut to 0.5 pF. The undershoot 1 us after 27800 e- fell from about 6 mV to 0.4 mV
        to 1.8 mV.
      - `make deadtime` (dead time after 27800 e-, 55600 e- and 83400 e- at the locked corners and
-       at ff, 70 C, at commit 4850a24), table in the datasheet
+       at ff, 70 C, at commit 765e51d), table in the datasheet
    * - L4
      - A vdd step of 1 mV with a 1 ns edge moves amp_out by about 20 mV and gives a count,
        because `in` is held by the detector while the input device's source follows vdd.
      - condition of use; no locked row
      - No circuit change. The smallest step that counts is measured at every locked corner and
        stated in the datasheet as a limit on the analog supply.
-     - `make supplystep` at commit 4850a24, table in the datasheet
+     - `make supplystep` at commit 765e51d, table in the datasheet
    * - L5
      - With passives crossed against the transistors, the comparator tail kept 2.5 mV to 3.0 mV
        at ss, -20 C with res and cap bcs, and the Krummenacher source device was 111 mV into
@@ -159,7 +159,7 @@ second revision, which adds the high-rate setting.
      - The comparator tail is a wide 60u/1u device on a diode of its own (pcmp) with a low
        VDSAT, and the input pair is 28u/1u. The replica baseline mends the source device.
      - levels, hits, recovery and trim at ss_m20C_bcs and ff_70C_wcs (`make crossed` at commit
-       4850a24)
+       765e51d)
    * - RV1
      - With the DAC units dumping to vss, the string below vth carries up to 375 nA less at
        code 15, so vref falls by about 60 mV and the Krummenacher and comparator tails lose their
@@ -167,7 +167,7 @@ second revision, which adds the high-rate setting.
      - blocks recovery_next for pixels trimmed high
      - Every unit steers its current into bl or into vth, never to vss.
      - levels at codes 0 and 15 and recovery at code 15 at every crossing (`make crossed` at
-       commit 4850a24); the
+       commit 765e51d); the
        Krummenacher margins are the same at both codes
    * - RV2
      - vref moved with the code, so every trial code of the search changed the Krummenacher
@@ -185,7 +185,7 @@ second revision, which adds the high-rate setting.
        Krummenacher tail and source VSD equals VSG_in, about 0.31 V at ff and 70 C, so both
        cannot keep 50 mV above VDSAT there.
      - levels at codes 0 and 15 at every crossing; the stretch row headroom of
-       benches/crossed.toml (`make crossed` at commit 4850a24)
+       benches/crossed.toml (`make crossed` at commit 765e51d)
    * - RV4
      - With the baseline at VSG_in + 0.12 V below vdd, the amplifier's upward swing at ff and
        70 C is about 0.25 V, so a 27800 e- hit clips and must leave triode before the next hit.
@@ -210,8 +210,8 @@ second revision, which adds the high-rate setting.
        ideal 0.1 us counter's ratio and the median baseline before each hit. The channel counts
        0.768 at 64 nA, below 0.8, so the row stays open until the amplifier is made faster.
      - rows rate_count_ratio_high_rate (open), rate_count_ratio_high_rate_worst and
-       rate_count_ratio_standard of signoff/tilecount.toml; `make rate` (300 hits at 0.25 MHz to
-       2 MHz, both settings, tt and ss 70 C)
+       rate_count_ratio_standard of signoff/tilecount.toml (CI run of 765e51d); `make rate` at
+       commit f477767 (300 hits at 0.25 MHz to 2 MHz, both settings, tt and ss 70 C)
    * - S2
      - The amplifier's loop crosses over at 3.3 MHz to 3.7 MHz against the plan's 15 MHz, so a
        hit peaks at about 0.66 of Q/Cf and every figure in electrons is 1.5 times larger.
@@ -220,13 +220,14 @@ second revision, which adds the high-rate setting.
        11 uV/e- at every corner) is the next design change
      - stability bench (crossover_hz and phase_margin_deg) and noise bench (gain_uv_per_e) at
        both settings, rows csa_phase_margin, csa_phase_margin_high_rate, enc and enc_high_rate
+       (CI run of 765e51d)
    * - S3
      - After 83400 e- the channel is busy for 1.86 us and then rests 10 mV to 13 mV below vref for
        over a microsecond.
      - costs count rate
      - The high-rate setting divides the return time by four. Dead times are measured at both
        settings.
-     - `make deadtime` at both settings, table and plot in the datasheet
+     - `make deadtime` at both settings at commit 765e51d, table and plot in the datasheet
    * - S4
      - The comparator and Krummenacher input pairs are drawn side by side, not in a
        common-centroid order, so a linear gradient gives a systematic offset.
@@ -248,7 +249,7 @@ second revision, which adds the high-rate setting.
        pair's gate-drain capacitance.
      - cosmetic unless it doubles a count
      - No change. It is kept in view for the resized comparator input pair.
-     - noisy bench, rows noisy_hits_once and noisy_empty at the four corners
+     - noisy bench, rows noisy_hits_once and noisy_empty at the four corners (CI run of 765e51d)
    * - S7
      - At ss, 70 C with res and cap bcs the hits bench stopped with "timestep too small" (fourth
        hit at 1.08 V, inside the counter flip-flop at 1.32 V), and a 1 us supply ramp at typical
@@ -258,9 +259,13 @@ second revision, which adds the high-rate setting.
        nodes of the comparator's output stage and the flip-flop's clock tens to millions of
        volts out of the rails (the kit's PSP model has no voltage limiting), an overflow made the
        solution NaN, and ngspice restarted every shorter step from it (doc/design_notes.rst). The
-       fixture sets trtol=1, which shortens the step ahead of an edge. The two missing passives
-       crossings and a 1 us supply ramp are now part of `make crossed`.
-     - `make crossed` at all 16 crossings; every CI bench
+       fixture sets trtol=1, which shortens the step ahead of an edge, and the flip-flop's reset,
+       whose release made its latch blow up the same way, is tied high. The two missing passives
+       crossings and a 1 us supply ramp are now part of `make crossed`. The stops are rare now
+       but not gone: one run of 16 of `make rate` and one of 8 of `make leakage` still stopped,
+       and both stay open in signoff/pending.
+     - `make crossed` at all 16 crossings at commit 765e51d, every run through; every bench of the
+       CI run of 765e51d
    * - S8
      - A DC detector leakage moves the rest level up by about 4.7 mV per nA, so at 4 nA the
        channel counts nothing at ss, 70 C and counts noise at ff, -20 C.
@@ -269,7 +274,8 @@ second revision, which adds the high-rate setting.
        count once with empty windows empty, at codes 8 and 0 and both settings. The targets of
        4 nA and 12 nA at code 8 are stretch rows and are missed today.
      - rows leakage_stretch, leakage_high_rate_stretch, leakage_code0 and
-       leakage_code0_high_rate (tt and ss 70 C in CI); `make leakage` at every corner
+       leakage_code0_high_rate (tt and ss 70 C, CI run of 765e51d); `make leakage` at every
+       corner at commit 765e51d
    * - S9
      - With inj low the far plate of Cinj sits on vinj, so a 0.35 V downward step of vinj raises
        amp_out by about 70 mV and gives a pulse at every corner.
@@ -278,7 +284,7 @@ second revision, which adds the high-rate setting.
        while inj is high. The plate then sits on vss and the vinj switch is open, and amp_out
        moves by less than 1 mV.
      - vinj bench: row vinj_step_strobed at the four corners, and row vinj_step_unstrobed, which
-       reports the forbidden case at typical
+       reports the forbidden case at typical (CI run of 765e51d)
    * - RW1
      - A count ratio of 0.8 at 1 MHz needs a mean busy time of 223 ns or less, so k_r must be at
        least 4, and a 50-hit figure scatters by about 0.06.
@@ -300,7 +306,7 @@ second revision, which adds the high-rate setting.
      - The setting is changed only while counting is gated, and counting or the search waits for
        the settling time that the switching bench measures in each direction.
      - switching bench, rows switch_up_settle, switch_up_pulses, switch_down_settle (open at tt
-       and ss 70 C) and switch_down_pulses at the four corners
+       and ss 70 C) and switch_down_pulses at the four corners (CI run of 765e51d)
    * - RW4
      - At an 8 MHz crossover the peak reaches about 0.78 of Q/Cf, so 12.5 uV/e- at the slow
        corners would need 25 MHz to 30 MHz.
@@ -312,4 +318,4 @@ second revision, which adds the high-rate setting.
      - wrong remedy in the plan
      - The rate bench prints the median of amp_out - vref before each hit at the high-rate
        setting; no filter hold was built.
-     - row rate_baseline_high_rate
+     - row rate_baseline_high_rate (CI run of 765e51d)

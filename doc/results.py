@@ -8,6 +8,7 @@ words and limits from the configuration and its locked limits:
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -39,15 +40,15 @@ def limit(row):
 
 def split_where(where):
     """(corner, conditions) of a values.csv place such as 'ss_70C_1v08 ikrum=6.4e-08, 3sigma of 20 samples'."""
-    place = where.split(",")[0].split()
+    place = re.sub(r"\bsample \d+\b", "", where.split(",")[0]).split()
     if not place or place[0] not in CORNERS:
         raise ValueError(f"unknown corner in {where!r}")
     return place[0], " ".join(place[1:])
 
 
 def shown(values):
-    """One cell: a value, or the range of a statistic's two ends."""
-    if len(values) == 1:
+    """One cell: a value, or the range of a statistic's two ends or of the samples."""
+    if len(set(values)) == 1:
         return f"{values[0]:.4g}"
     return f"{min(values):.4g} to {max(values):.4g}"
 

@@ -29,7 +29,34 @@ to block runs of the transistors, stands in for the pixels in the search runs.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of commit 765e51d (`.ci/run` in a fresh clone, 42 minutes
+on 8 cores), over the four locked corners (tt 27 C 1.20 V, ss 70 C 1.08 V, ss -20 C 1.08 V,
+ff -20 C 1.32 V), with the analog core simulated from its extracted layout. That run ends in
+`SIGNOFF PASS` for each drawn cell and in `SIGNOFF OPEN` for the channel: every row of the
+specification is met, and the rows that stay open are the project's own rows of the high-rate
+setting, listed in signoff/pending.
+
+| Row | Limit | Result |
+|---|---|---|
+| 3500 e- hits counted once, empty-window pulses (16 nA) | 10 of 10, 0 | 10, 0 at every corner, and at ff 70 C |
+| own pulse of a 3500 e- hit 1 us after 27800 e- (16 nA) | 1 | 1 at every corner |
+| ENC, estimate from .noise (16 nA) | at most 250 e- (stretch 150 e-) | 172 e- to 202 e- |
+| phase margin of the amplifier loop (16 nA) | at least 60 deg | 62.4 deg to 74.8 deg |
+| trim range, mean +/- 3 sigma of the target code, 20 samples | 0 to 15 | 3.3 to 12.3 (3.1 to 12.5 at ff 70 C) |
+| power at typical | at most 40 uW | 21.1 uW |
+| model against transistors, codes 0 and 15 | at most 10% | 1.2% to 5.3% |
+| threshold dispersion after trim, 20 model pixels | at most 60 e- (stretch 35 e-) | 29.5 e- to 43.8 e- (untrimmed 158 e- to 200 e-) |
+| search against the 16-code sweep | at most 1 LSB | 0 LSB in all 80 pixels |
+| search logic: bench failures, reset unknowns, setup and hold slack, route violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 78.3 ns, 0.131 ns, 0 |
+| 3500 e- hits counted once, empty-window pulses (64 nA) | 10 of 10, 0 | 10, 0 at every corner |
+| own pulse of a 3500 e- hit 300 ns after 27800 e- (64 nA) | 1 | 1, missed at ss 70 C (open) |
+| ENC (64 nA) | at most 250 e- | 243 e- to 262 e- (open) |
+| phase margin (64 nA) | at least 60 deg | 28.3 deg to 46.7 deg (open) |
+| count ratio, 100 60 MeV-like hits at 1 MHz, typical (64 nA) | at least 0.8 | 0.768 (open); 0.444 at 16 nA, ideal counter 0.960 |
+| settling after ikrum steps up, down | at most 20 us, no pulse | 9.1 us to 12.6 us; 16.9 us to 27.3 us (open at tt and ss 70 C); no pulse |
+| leakage tolerance at code 8, tt and ss 70 C (stretch) | 4 nA (16 nA), 12 nA (64 nA) | 2.5 nA to 3.0 nA, 7.0 nA to 7.5 nA |
+| pulses from a 0.35 V downward vinj step while inj is high | 0 | 0 at every corner |
+
 
 The datasheet, doc/datasheet.rst, gives every row at every corner, the ports, how to bias, trim
 and switch the channel, and the runs outside CI, each figure with the run that made it.
