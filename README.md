@@ -10,6 +10,8 @@ injection, so that every threshold lands on 1500 e-. The Krummenacher current ha
 setting whose rows are the project's own. A Verilog-A model of the channel, fitted at each corner
 to block runs of the transistors, stands in for the pixels in the search runs.
 
+The block diagram shows the six leaf cells of the channel and the search logic.
+
 ```
                     Cf 10 fF (cap_cmim)
                +-----------||-----------+
