@@ -10,7 +10,7 @@
 * the light output nodes of the comparator and the counter's clock left the rails by tens of volts
 * and sometimes by millions. One overflow made the solution NaN, every shorter step restarted from
 * it, and the run stopped with "timestep too small" on whatever node was named last.
-.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1
+.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1 noinit
 
 * supply with its decoupling
 * The rail has 0.1 Ohm, as a decoupled on-chip grid would. Through 10 Ohm each comparator edge

@@ -80,11 +80,7 @@ def block_runs(folder, header=None):
         control = ""
         if block == "amplifier":
             control = f".control\n{(BLOCKS / 'amplifier.ctl').read_text()}{(BLOCKS / 'pulse.ctl').read_text()}.endc\n"
-        text = (f"* {block} block run\n"
-                f".include {header or os.environ['SIGNOFF_HEADER']}\n"
-                f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                f".include {BLOCKS / (block + '.sp')}\n"
-                f"{control}.end\n")
+        text = waves.circuit(f"{block} block run", f".include {BLOCKS / (block + '.sp')}\n{control}", header) + ".end\n"
         log = ngspice(folder, f"block_{block}", text)
         found.update(read_figures(log, names))
     return found

@@ -10,7 +10,7 @@ import os
 import re
 from pathlib import Path
 
-from .waves import MeasureError, ngspice, run
+from .waves import MeasureError, circuit, ngspice, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -90,11 +90,7 @@ def offset(log):
 
 def simulate(folder, name, extra, control):
     """Run the circuit with extra cards and a control section; the log's text."""
-    return ngspice(folder, name, f"* trim search {name}\n"
-                                 f".include {os.environ['SIGNOFF_HEADER']}\n"
-                                 f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                                 f".include {DECK}\n"
-                                 f"{extra}{control.read_text()}.end\n")
+    return ngspice(folder, name, circuit(f"trim search {name}", f".include {DECK}\n{extra}{control.read_text()}") + ".end\n")
 
 
 def search(folder, steps=STEPS, prefix=""):

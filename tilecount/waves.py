@@ -1,6 +1,7 @@
 """Waveform reading and pulse counting"""
 
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -93,6 +94,32 @@ def ngspice(folder, name, text):
     if done.returncode != 0:
         raise MeasureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
     return log
+
+
+def settings(header=None):
+    """The .param lines of signoff's header: the corner's supply and every key of the row's at."""
+    path = Path(header or os.environ["SIGNOFF_HEADER"])
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such header")
+    lines = [line.strip() for line in path.read_text().split("\n") if line.strip().lower().startswith(".param")]
+    if not lines:
+        raise MeasureError(f"{path}: the header sets no parameter")
+    return "".join(line + "\n" for line in lines)
+
+
+def circuit(title, body, header=None):
+    """A deck of the corner's header, the netlist of the cells and body.
+
+    The header's parameters are repeated after body, as signoff does for a plain deck, because the
+    fixture's defaults that body includes would otherwise override the row's settings.
+    """
+    header = header or os.environ["SIGNOFF_HEADER"]
+    return (f"* {title}\n"
+            f".include {header}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{body}"
+            f"* the row's settings, over the fixture's defaults\n"
+            f"{settings(header)}")
 
 
 def run(main, label="error"):

@@ -26,4 +26,4 @@ idet in 0 pwl(0 0
 + 4u 0 4.001u {2000*electron/10n} 4.010u {2000*electron/10n} 4.011u 0
 + 8u 0 8.001u {27800*electron/10n} 8.010u {27800*electron/10n} 8.011u 0)
 
-.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1
+.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1 noinit

@@ -5,5 +5,6 @@ vbandgap bandgap 0 0.4
 xrref bandgap rsense 0 rppd w=0.5e-6 l=78.06e-6 b=9 m=1
 vrsense rsense 0 0
 firef iref 0 vrsense 1
-ikrum ikrum 0 16n
+.param ikrum=16n
+ikrum ikrum 0 {ikrum}
 xbias vdd 0 iref ikrum pbias pkrum ibn_csa vref vth pcmp bias_bank

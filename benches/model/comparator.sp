@@ -16,7 +16,7 @@ rinp inpsource inp 1k
 xcmp vdd 0 inp bl out pbias pcmp comparator
 cout out 0 5f
 
-.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1
+.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1 noinit
 .control
 set num_threads=1
 save out inp bl vref vth vdd

@@ -14,7 +14,7 @@ bc2 code2 0 v={c2}*v(vdd)
 bc3 code3 0 v={c3}*v(vdd)
 xdac vdd 0 vth bl code0 code1 code2 code3 pbias trim_dac
 
-.option gmin=1e-11 itl1=500
+.option gmin=1e-11 itl1=500 noinit
 .control
 set num_threads=1
 

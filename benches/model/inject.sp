@@ -17,7 +17,7 @@ vstrobe strobe 0 pulse(0 {vdd} 20n 1n 1n 99n 1u)
 rstrobe strobe inj 100
 xinject vdd 0 inj vinj in inject_switch
 
-.option reltol=1e-5 abstol=1e-16 chgtol=1e-18
+.option reltol=1e-5 abstol=1e-16 chgtol=1e-18 noinit
 .control
 set num_threads=1
 save erest#branch
