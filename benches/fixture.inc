@@ -33,13 +33,20 @@ bkrum ikrum 0 i={ikrum}*min(1, max(v(vsup), 0)/0.9)
 ckrum ikrum 0 0.2p
 
 * trim code
-bc0 code0_s 0 v={c0}*v(vsup)
+* Each bit takes its high level from its own source above v(vsup), 0 V here. The threshold search
+* sets every parameter bit and drives the bits low with these sources at -vdd instead, so that it
+* reaches any code with alter and no rebuild of the circuit.
+vcode0 code0_high vsup 0
+bc0 code0_s 0 v={c0}*v(code0_high)
 rc0 code0_s code0 100
-bc1 code1_s 0 v={c1}*v(vsup)
+vcode1 code1_high vsup 0
+bc1 code1_s 0 v={c1}*v(code1_high)
 rc1 code1_s code1 100
-bc2 code2_s 0 v={c2}*v(vsup)
+vcode2 code2_high vsup 0
+bc2 code2_s 0 v={c2}*v(code2_high)
 rc2 code2_s code2 100
-bc3 code3_s 0 v={c3}*v(vsup)
+vcode3 code3_high vsup 0
+bc3 code3_s 0 v={c3}*v(code3_high)
 rc3 code3_s code3 100
 
 * injection level

@@ -1,83 +1,69 @@
-"""Trim search log"""
+"""Trim search: estimates, thresholds and target code"""
 
 import pytest
 
 from tilecount import trim_search
-from tilecount.trim_search import judge
+from tilecount.channel import AMP, BL, Strobe
 from tilecount.waves import MeasureError
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+class Pixel:
+    """A channel whose peak is linear in the charge and which fires when the peak, less the share
+    that couples onto bl, exceeds the DAC margin and a fixed need."""
+
+    name = "fake"
+
+    def __init__(self, need=2.0e-3, gain=10.8e-6, coupling=0.07):
+        self.need, self.gain, self.coupling = need, gain, coupling
+        self.margins = {0: 4.4e-3, 15: 25.0e-3}
+        self.strobes = []
+        self.code = None
+
+    def set_code(self, code):
+        self.code = code
+        self.rest = {BL: 0.7 + self.margins[code], AMP: 0.7}
+        return self.rest
+
+    def threshold(self, code):
+        return (self.margins[code] + self.need) / (self.gain * (1 - self.coupling))
+
+    def fires(self, electrons):
+        strobe = Strobe(electrons, electrons >= self.threshold(self.code), self.gain * electrons)
+        self.strobes.append(strobe)
+        return strobe
 
 
-def read(name):
-    return (CASES / name).read_text()
+def test_target_code_interpolates():
+    assert trim_search.target_code({0: 500.0, 15: 2500.0}) == pytest.approx(7.5)
+    assert trim_search.target_code({0: 1600.0, 15: 2500.0}) == pytest.approx(-15 / 9)
 
 
-def test_finished_search_gives_its_figures():
-    found, retries = judge(read("trim_ok.log"))
-    assert found == {"threshold_code0_e": 850.0, "threshold_code15_e": 2350.0, "target_code": 6.5}
-    assert retries == 0
+def test_target_code_fails_when_the_threshold_does_not_rise():
+    with pytest.raises(MeasureError, match="does not rise"):
+        trim_search.target_code({0: 900.0, 15: 900.0})
+    with pytest.raises(MeasureError, match="does not rise"):
+        trim_search.target_code({0: 2500.0, 15: 500.0})
 
 
-def test_rerun_step_passes_and_is_counted():
-    found, retries = judge(read("trim_retried.log"))
-    assert retries == 1
-    assert found["target_code"] == pytest.approx(6.5)
+def test_gain_of_a_strobe_without_a_peak_fails():
+    assert trim_search.gain_of(Strobe(500.0, False, 5e-3)) == pytest.approx(10e-6)
+    for strobe in (Strobe(0.0, False, 1e-3), Strobe(500.0, True, 0.0)):
+        with pytest.raises(MeasureError, match="no peak gain"):
+            trim_search.gain_of(strobe)
 
 
-def test_time_step_failure_without_rerun_fails():
-    text = read("trim_retried.log").replace("retry: code 0 level 0.12 stopped early, rerun with 1 ns steps\n", "")
-    with pytest.raises(MeasureError, match="no step was rerun"):
-        judge(text)
+@pytest.mark.parametrize("need", [0.2e-3, 2.0e-3, 4.5e-3])
+def test_thresholds_land_within_half_the_resolution(need):
+    pixel = Pixel(need=need)
+    found = trim_search.thresholds(pixel)
+    for code in (0, 15):
+        print(f"need {need * 1e3} mV, code {code}: {found[code]:.1f} e- against {pixel.threshold(code):.1f} e-")
+        assert abs(found[code] - pixel.threshold(code)) <= trim_search.RESOLUTION / 2
+    assert len(pixel.strobes) <= 16
 
 
-def test_unfinished_search_fails():
-    with pytest.raises(MeasureError):
-        judge(read("trim_unfinished.log"))
-
-
-def test_step_that_failed_twice_fails():
-    text = read("trim_ok.log") + "step_failed: code 15 level 0.1\n"
-    with pytest.raises(MeasureError, match="after its retries"):
-        judge(text)
-
-
-def test_other_errors_fail():
-    text = read("trim_ok.log") + "Error: unknown subckt: xdut\n"
-    with pytest.raises(MeasureError, match="unknown subckt"):
-        judge(text)
-
-
-def test_moving_baseline_fails():
-    lines = read("trim_ok.log").split("\n")
-    lines = [line.replace("baseline 0.6007", "baseline 0.5769") if "level 0.15" in line else line for line in lines]
-    with pytest.raises(MeasureError, match="spreads"):
-        judge("\n".join(lines))
-
-
-def test_missing_figure_fails():
-    with pytest.raises(MeasureError, match="no target_code"):
-        judge(read("trim_ok.log").replace("target_code = 6.5e+00", ""))
-
-
-def test_nodeset_takes_node_voltages_only():
-    listing = "offset_mv = 0.4\nvdd = 1.2\nxdut.amp_out = 6.0066e-01\nvsup#branch = -1.2e-05\n"
-    cards = trim_search.nodeset(listing)
-    assert cards == ".nodeset v(vdd)=1.2\n.nodeset v(xdut.amp_out)=0.60066\n"
-
-
-def test_empty_operating_point_fails():
-    with pytest.raises(MeasureError, match="no node voltages"):
-        trim_search.nodeset("offset_mv = 0.4\n")
-
-
-def test_offset_takes_the_last_run():
-    assert trim_search.offset("offset_mv = -1.5e+02\nretry\noffset_mv = 4.4e-01\n") == pytest.approx(0.44)
-    with pytest.raises(MeasureError, match="no offset_mv"):
-        trim_search.offset("op failed\n")
-
-
-def test_gmin_stepping_warning_alone_passes():
-    text = read("trim_ok.log").replace("step: code 0 level 0.10", "Warning: Dynamic gmin stepping failed\nstep: code 0 level 0.10")
-    found, retries = judge(text)
-    assert retries == 0
+def test_a_later_code_takes_few_strobes_when_the_coupling_is_as_assumed():
+    pixel = Pixel(need=1.0e-3)
+    trim_search.thresholds(pixel)
+    later = [strobe for strobe in pixel.strobes if strobe.electrons > 1500]
+    assert len(later) <= 4

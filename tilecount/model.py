@@ -9,6 +9,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares
 
 from . import trim_search, waves
+from .channel import Channel
 from .waves import MeasureError, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +18,6 @@ OSDI = ROOT / "build" / "model" / "tilecount.osdi"
 ELECTRON = 1.602177e-19
 CINJ_NOMINAL = 2.992e-15
 ELECTRONS_PER_VOLT = CINJ_NOMINAL / ELECTRON
-TRANSISTOR_STEPS = 10
 MODEL_STEPS = 12
 LEVEL_SPAN = 0.2
 
@@ -82,6 +82,7 @@ def block_runs(folder, header=None):
             control = f".control\n{(BLOCKS / 'amplifier.ctl').read_text()}{(BLOCKS / 'pulse.ctl').read_text()}.endc\n"
         text = waves.circuit(f"{block} block run", f".include {BLOCKS / (block + '.sp')}\n{control}", header) + ".end\n"
         log = ngspice(folder, f"block_{block}", text)
+        waves.check_settings(log, header)
         found.update(read_figures(log, names))
     return found
 
@@ -274,8 +275,7 @@ def main():
     # same injected threshold search on the model and the transistors
     model = thresholds(folder, parameters, vdd, (0, 15))
     print(f"model thresholds: {model[0]:.1f} e- at code 0, {model[15]:.1f} e- at code 15")
-    transistors = trim_search.search(folder, steps=TRANSISTOR_STEPS, prefix="transistor_")
-    measured = {0: transistors["threshold_code0_e"], 15: transistors["threshold_code15_e"]}
+    measured = trim_search.thresholds(Channel(folder, vdd, codes=(0, 15), name="transistors"), (0, 15))
     print(f"transistor thresholds: {measured[0]:.1f} e- at code 0, {measured[15]:.1f} e- at code 15")
     for code in (0, 15):
         error = abs(model[code] / measured[code] - 1) * 100

@@ -7,6 +7,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from . import model, trim_search
+from .channel import BL, VTH, Channel
 from .waves import MeasureError, run
 
 ROOT = model.ROOT
@@ -17,7 +18,6 @@ CODES = range(16)
 OFFSET_ROUNDS = 8
 OFFSET_TOLERANCE = 1.0
 SEARCH_READ_US = 11.9
-PARTS = ("level_0_mv", "level_1_mv", "level_2_mv", "level_4_mv", "level_8_mv", "injected_peak_mv", "detector_peak_mv")
 
 # mismatch sections of the kit's corner libraries
 MISMATCH = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
@@ -38,16 +38,22 @@ def nominal_header(folder):
     return path
 
 
-def pixel_parts(folder):
-    """DAC levels and the injection ratio of the sample's own channel, in its mismatch."""
-    cards = trim_search.nodeset((folder / "operating_point.txt").read_text())
-    cards += (".param detector_current=0\n.csparam detector_step={300*electron/10n}\n"
-              "idet in 0 pulse(0 {detector_current} 50n 1n 1n 9n 1)\n")
-    log = trim_search.simulate(folder, "parts", cards, BENCH / "parts.ctl")
-    failure = model.ERROR.search(log)
-    if failure:
-        raise MeasureError(f"parts: {failure[0].strip()}")
-    return model.read_figures(log, PARTS)
+def pixel_parts(channel):
+    """DAC levels and the injection ratio of the sample's own channel, in its mismatch.
+
+    The ratio is taken at code 15, where no pixel's threshold comes near 300 e-, because a pulse of
+    out kicks amp_out and spoils the peak.
+    """
+    rest = channel.points[0]
+    parts = {"level_0_mv": (rest[BL] - rest[VTH]) * 1e3}
+    parts.update({f"level_{code}_mv": level * 1e3 for code, level in channel.levels((1, 2, 4, 8)).items()})
+    channel.set_code(15)
+    strobe = channel.fires(300)
+    if strobe.fired:
+        raise MeasureError("the channel fired on 300 e- at code 15")
+    parts["injected_peak_mv"] = strobe.peak * 1e3
+    parts["detector_peak_mv"] = channel.detector_peak(300) * 1e3
+    return parts
 
 
 def fit_offset(folder, parameters, vdd, measured, volts_per_electron):
@@ -130,11 +136,11 @@ def main():
     print(f"corner model: {nominal[0]:.1f} e- at code 0, {nominal[15]:.1f} e- at code 15, LSB {lsb:.1f} e-")
 
     # measure the sample's own channel
-    transistors = trim_search.search(folder, steps=model.TRANSISTOR_STEPS, prefix="transistor_")
-    parts = pixel_parts(folder)
-    ratio = (parts["injected_peak_mv"] / parts["detector_peak_mv"])
-    print(f"transistor thresholds: {transistors['threshold_code0_e']:.1f} e- at code 0, "
-          f"{transistors['threshold_code15_e']:.1f} e- at code 15, injection ratio {ratio:.4f}")
+    channel = Channel(folder, vdd, codes=(0, 15), name="transistors")
+    threshold = trim_search.thresholds(channel, codes=(0,))[0]
+    parts = pixel_parts(channel)
+    ratio = parts["injected_peak_mv"] / parts["detector_peak_mv"]
+    print(f"transistor threshold: {threshold:.1f} e- at code 0, injection ratio {ratio:.4f}")
 
     # build the model pixel
     pixel = dict(corner)
@@ -143,10 +149,7 @@ def main():
     for bit in range(4):
         pixel[f"step{bit}"] = (parts[f"level_{2 ** bit}_mv"] - parts["level_0_mv"]) * 1e-3
     volts_per_electron = figures["peak2000_mv"] * 1e-3 / 2000 * ratio
-    pixel = fit_offset(folder, pixel, vdd, transistors["threshold_code0_e"], volts_per_electron)
-    check = model.thresholds(folder, pixel, vdd, (15,), name="check")[15]
-    print(f"model pixel at code 15: {check:.1f} e- against {transistors['threshold_code15_e']:.1f} e- "
-          f"({(check / transistors['threshold_code15_e'] - 1) * 100:+.1f}%)")
+    pixel = fit_offset(folder, pixel, vdd, threshold, volts_per_electron)
 
     # search with 1500 e- and half an LSB, and sweep every code
     found = search(folder, pixel, vdd, TARGET + lsb / 2)

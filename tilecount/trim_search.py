@@ -1,128 +1,100 @@
-"""Runs the trim search of benches/trim_search.sp on one corner and mismatch sample
-
-The operating point is found once (benches/trim_op.ctl), checked, and given to the bisection
-(benches/trim_bisect.ctl) as a nodeset, because the Krummenacher loop lets gmin stepping settle on
-false points when every step starts from nothing.
-"""
+"""Trim search: injected thresholds at codes 0 and 15 of one corner and mismatch sample"""
 
 import math
 import os
-import re
 from pathlib import Path
 
-from .waves import MeasureError, circuit, ngspice, run
+from .channel import AMP, BL, Channel, bisect
+from .waves import MeasureError, run
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-DECK = BENCHES / "trim_search.sp"
-OFFSET_LIMIT_MV = 10
-STEPS = 8
-BASELINE_SPREAD = 1e-3
-FIGURES = ("threshold_code0_e", "threshold_code15_e", "target_code")
+TARGET = 1500
+CODES = (0, 15)
 
-# What a failed transient or operating point leaves in the log. The deck reruns such a step itself.
-STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|Transient op failed|operating point could not be simulated|"
-                     r"Transient solution failed|"
-                     r"measure\s+(top|baseline|reference)\b.*out of interval|meas tran (top|baseline|reference) .* failed!", re.I)
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error", re.I)
+# Each threshold is bracketed to 10 e-, under a tenth of a trim step (about 130 e-), and quoted as
+# the middle of its bracket.
+RESOLUTION = 10
+
+# A first strobe is placed from the DC margin of bl over amp_out and a guess of the peak gain and of
+# what the comparator needs beyond that margin (its offset, its delay and the share of the pulse that
+# its input pair couples onto bl). The window around the first threshold covers about three times the
+# spread of the comparator's offset, and a later code only the change of the coupled share with the
+# peak, so its window is narrower. A window that misses is widened.
+GAIN_GUESS = 10e-6
+NEED_GUESS = 1.5e-3
+COUPLING = 0.07
+FIRST_WIDTH = 250
+NEXT_WIDTH = 20
 
 
-def judge(log, steps=STEPS):
-    """Figures of a finished search, or MeasureError for a log that shows a failure.
+def gain_of(strobe):
+    """amp_out's peak per injected electron of a strobe, in V."""
+    if strobe.electrons <= 0 or strobe.peak <= 0:
+        raise MeasureError(f"no peak gain from a strobe of {strobe.electrons:.1f} e- with a peak of {strobe.peak * 1e3:.3f} mV")
+    return strobe.peak / strobe.electrons
 
-    steps is the number of bisection steps at each of the two codes.
 
-    A failed transient or operating point passes only where the deck announced a rerun of that
-    step, and every step must have finished.
+def estimate(margin, gain, reference=None):
+    """Injected charge (e-) at which the peak meets what the comparator needs at this margin (V).
+
+    reference is (need, peak) in V at a threshold already found, or None for the first.
     """
-    lines = log.split("\n")
-    retries = sum(line.startswith("retry:") for line in lines)
-    failed = [line for line in lines if line.startswith("step_failed:")]
-    if failed:
-        raise MeasureError(f"a step failed after its retries ({failed[0]})")
-    stopped = [line for line in lines if STOPPED.search(line)]
-    others = [line for line in lines if ERROR.search(line) and not STOPPED.search(line)]
-    if others:
-        raise MeasureError(f"ngspice: {others[0].strip()}")
-    if stopped and not retries:
-        raise MeasureError(f"ngspice: {stopped[0].strip()}, and no step was rerun")
-    finished = [line.split() for line in lines if line.startswith("step:")]
-    if len(finished) != 2 * steps:
-        raise MeasureError(f"{len(finished)} bisection steps finished, not {2 * steps}")
+    if reference is None:
+        return (margin + NEED_GUESS) / gain
+    need, peak = reference
+    return (margin + need - COUPLING * peak) / (gain * (1 - COUPLING))
 
-    # The baseline before the strobe does not depend on the level, so a spread means that an
-    # operating point was not found.
-    try:
-        baselines = [float(words[words.index("baseline") + 1]) for words in finished]
-    except (ValueError, IndexError):
-        raise MeasureError("a step line has no baseline") from None
-    spread = max(baselines) - min(baselines)
-    if spread > BASELINE_SPREAD:
-        raise MeasureError(f"amp_out before the strobe spreads by {spread * 1e3:.2f} mV over the steps")
+
+def thresholds(channel, codes=CODES):
+    """Injected threshold (e-) of the channel at each code, in the order given."""
     found = {}
-    for name in FIGURES:
-        match = re.search(rf"(?m)^{name} = (\S+)$", log)
-        if not match:
-            raise MeasureError(f"no {name} in the log")
-        found[name] = float(match[1])
-    return found, retries
+    reference = None
+    gain = GAIN_GUESS
+    for code in codes:
+        channel.set_code(code)
+        margin = channel.rest[BL] - channel.rest[AMP]
+        start = len(channel.strobes)
 
+        # The first code places one strobe to learn the gain, the others take the gain found.
+        if reference is None:
+            first = channel.fires(max(estimate(margin, gain), 0.0))
+            gain = gain_of(first)
+            threshold = bisect(channel, estimate(margin, gain), FIRST_WIDTH, RESOLUTION, known=[first])
+        else:
+            threshold = bisect(channel, estimate(margin, gain, reference), NEXT_WIDTH, RESOLUTION)
 
-def nodeset(listing):
-    """.nodeset lines from ngspice's 'print all' of an operating point."""
-    lines = []
-    for line in listing.split("\n"):
-        match = re.match(r"^([\w.]+) = (\S+)$", line.strip())
-        if match and match[1] != "offset_mv":
-            lines.append(f".nodeset v({match[1]})={float(match[2]):.9g}")
-    if not lines:
-        raise MeasureError("the operating point listing has no node voltages")
-    return "\n".join(lines) + "\n"
-
-
-def offset(log):
-    """The last amp_out - vref of the operating-point run, in mV."""
-    found = re.findall(r"(?m)^offset_mv = (\S+)$", log)
-    if not found:
-        raise MeasureError("the operating-point run printed no offset_mv")
-    return float(found[-1])
-
-
-def simulate(folder, name, extra, control):
-    """Run the circuit with extra cards and a control section; the log's text."""
-    return ngspice(folder, name, circuit(f"trim search {name}", f".include {DECK}\n{extra}{control.read_text()}") + ".end\n")
-
-
-def search(folder, steps=STEPS, prefix=""):
-    """Injected thresholds at codes 0 and 15 and the target code of the circuit in the header.
-
-    The runs are named with prefix in folder. Returns the figures of judge().
-    """
-    # find and check the operating point
-    log = simulate(folder, f"{prefix}operating_point", "", BENCHES / "trim_op.ctl")
-    baseline = offset(log)
-    print(f"amp_out - vref at the operating point: {baseline:.3f} mV")
-    if abs(baseline) > OFFSET_LIMIT_MV:
-        raise MeasureError(f"no true operating point: amp_out lies {baseline:.1f} mV from vref")
-    cards = nodeset((folder / "operating_point.txt").read_text())
-    if steps != STEPS:
-        cards += f".param bisection_steps={steps}\n"
-
-    # bisect from that operating point
-    log = simulate(folder, f"{prefix}bisection", cards, BENCHES / "trim_bisect.ctl")
-    found, retries = judge(log, steps)
-    print(f"retried steps: {retries}")
+        # take the gain from the quiet strobe nearest the threshold
+        quiet = [strobe for strobe in channel.strobes[start:] if not strobe.fired]
+        if quiet:
+            gain = gain_of(max(quiet, key=lambda strobe: strobe.electrons))
+        peak = gain * threshold
+        if reference is None:
+            reference = (peak - margin, peak)
+        print(f"code {code}: bl {margin * 1e3:.3f} mV above amp_out, peak gain {gain * 1e6:.3f} uV/e-, "
+              f"peak at threshold {peak * 1e3:.3f} mV, threshold {threshold:.1f} e- from "
+              f"{len(channel.strobes) - start} strobes")
+        found[code] = threshold
     return found
+
+
+def target_code(found, target=TARGET):
+    """Code at which the threshold reaches target, by linear interpolation between codes 0 and 15."""
+    if found[15] <= found[0]:
+        raise MeasureError(f"the threshold does not rise with the code ({found[0]:.1f} e- at 0, {found[15]:.1f} e- at 15)")
+    return 15 * (target - found[0]) / (found[15] - found[0])
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
-    found = search(folder)
-    if not math.isfinite(found["target_code"]):
-        raise MeasureError("the threshold does not move with the code, so there is no target code")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    channel = Channel(folder, vdd, name="trim")
+    found = thresholds(channel)
+    code = target_code(found)
+    if not math.isfinite(code):
+        raise MeasureError("no target code")
+    print(f"threshold_code0_e = {found[0]:.6g}")
+    print(f"threshold_code15_e = {found[15]:.6g}")
+    print(f"target_code = {code:.6g}")
 
 
 if __name__ == "__main__":

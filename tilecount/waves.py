@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -97,29 +98,57 @@ def ngspice(folder, name, text):
 
 
 def settings(header=None):
-    """The .param lines of signoff's header: the corner's supply and every key of the row's at."""
+    """{name: value} of the .param lines of signoff's header: the corner's supply and every key of
+    the row's at."""
     path = Path(header or os.environ["SIGNOFF_HEADER"])
     if not path.is_file():
         raise MeasureError(f"{path}: no such header")
-    lines = [line.strip() for line in path.read_text().split("\n") if line.strip().lower().startswith(".param")]
-    if not lines:
-        raise MeasureError(f"{path}: the header sets no parameter")
-    return "".join(line + "\n" for line in lines)
+    found = {}
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for word in words[1:]:
+            name, equals, value = word.partition("=")
+            if not equals or not value:
+                raise MeasureError(f"{path}: unparsed parameter {word!r}")
+            found[name.lower()] = value
+    if "vdd" not in found:
+        raise MeasureError(f"{path}: the header sets no vdd")
+    return found
 
 
 def circuit(title, body, header=None):
     """A deck of the corner's header, the netlist of the cells and body.
 
     The header's parameters are repeated after body, as signoff does for a plain deck, because the
-    fixture's defaults that body includes would otherwise override the row's settings.
+    fixture's defaults that body includes would otherwise override the row's settings. The deck
+    then prints the value that each of them took, for check_settings.
     """
     header = header or os.environ["SIGNOFF_HEADER"]
+    found = settings(header)
     return (f"* {title}\n"
             f".include {header}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{body}"
             f"* the row's settings, over the fixture's defaults\n"
-            f"{settings(header)}")
+            + "".join(f".param {name}={value}\n" for name, value in found.items())
+            + "".join(f".csparam ran_{name}={{{name}}}\n" for name in found)
+            + ".control\n" + "".join(f"echo \"ran {name} $&ran_{name}\"\n" for name in found) + ".endc\n")
+
+
+def check_settings(log, header=None):
+    """Fail unless the log shows that the deck ran every parameter of the header at its value."""
+    for name, value in settings(header).items():
+        ran = re.findall(rf"(?m)^ran {re.escape(name)} (\S+)\s*$", log)
+        if not ran:
+            raise MeasureError(f"the deck did not print the {name} that it ran")
+        try:
+            wanted = float(value.strip("{}'\""))
+        except ValueError:
+            wanted = None
+        if wanted is None or not math.isclose(float(ran[-1]), wanted, rel_tol=1e-9, abs_tol=1e-30):
+            raise MeasureError(f"the deck ran {name} = {ran[-1]}, not the row's {value}")
 
 
 def run(main, label="error"):
