@@ -9,7 +9,6 @@ from tilecount import switching
 from tilecount.switching import phase, settling_time
 from tilecount.waves import MeasureError
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
 STEPS = ["--up", "2e-6", "--down", "52e-6", "--stop", "102e-6"]
 
 
@@ -53,8 +52,8 @@ def test_window_that_starts_high_counts_one():
     assert (count, early) == (1, 1)
 
 
-def test_known_steps(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_known_steps(wave_cases, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(wave_cases))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     switching.main(["--file", "switching_steps.txt"] + STEPS)
     found = figures(capsys.readouterr().out)
@@ -65,8 +64,8 @@ def test_known_steps(monkeypatch, capsys):
     assert (found["down_pulses"], found["down_early_pulses"]) == (1, 1)
 
 
-def test_phase_that_never_settles_gives_its_length(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_phase_that_never_settles_gives_its_length(wave_cases, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(wave_cases))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     switching.main(["--file", "switching_unsettled.txt"] + STEPS)
     printed = capsys.readouterr().out
@@ -77,30 +76,30 @@ def test_phase_that_never_settles_gives_its_length(monkeypatch, capsys):
     assert "is cut" in printed
 
 
-def test_wider_band_settles_sooner(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_wider_band_settles_sooner(wave_cases, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(wave_cases))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     switching.main(["--file", "switching_steps.txt", "--band", "2e-3"] + STEPS)
     found = figures(capsys.readouterr().out)
     assert found["up_settle_us"] == pytest.approx(2 * math.log(50 / 2.3), abs=0.01)
 
 
-def test_run_that_stopped_early_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_run_that_stopped_early_fails(wave_cases, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(wave_cases))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError, match="before 102 us"):
         switching.main(["--file", "switching_short.txt"] + STEPS)
 
 
-def test_unsettled_start_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_unsettled_start_fails(wave_cases, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(wave_cases))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError, match="had not settled"):
         switching.main(["--file", "switching_steps.txt", "--band", "0.2e-3"] + STEPS)
 
 
-def test_garbled_and_missing_files_fail(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_garbled_and_missing_files_fail(wave_cases, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(wave_cases))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError, match="unparsed|finite"):
         switching.main(["--file", "pulses_garbled.txt"] + STEPS)
@@ -108,8 +107,8 @@ def test_garbled_and_missing_files_fail(monkeypatch):
         switching.main(["--file", "absent.txt"] + STEPS)
 
 
-def test_missing_amp_out_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+def test_missing_amp_out_fails(wave_cases, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(wave_cases))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError, match="amp_out"):
         switching.main(["--file", "switching_no_amp.txt"] + STEPS)
