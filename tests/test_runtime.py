@@ -59,12 +59,12 @@ def test_report_sums_and_ranks(signoff, capsys):
     report(signoff, read_runs(signoff), 2)
     lines = capsys.readouterr().out.split("\n")
     assert any("spans of file times" in line for line in lines)
-    assert "csa 1 0.5" in [" ".join(line.split()) for line in lines]
-    assert "tilecount 5 25.5" in [" ".join(line.split()) for line in lines]
-    assert "total 6 26.0" in [" ".join(line.split()) for line in lines]
+    assert "csa 1 0.50" in [" ".join(line.split()) for line in lines]
+    assert "tilecount 5 25.50" in [" ".join(line.split()) for line in lines]
+    assert "total 6 26.00" in [" ".join(line.split()) for line in lines]
     benches = lines.index("2 longest benches")
-    assert lines[benches + 2].split() == ["tilecount", "trim", "2", "17.0"]
-    assert lines[benches + 3].split() == ["tilecount", "fault", "comparator_on_vth", "1", "5.0"]
+    assert lines[benches + 2].split() == ["tilecount", "trim", "2", "17.00"]
+    assert lines[benches + 3].split() == ["tilecount", "fault", "comparator_on_vth", "1", "5.00"]
     single = lines.index("2 longest single runs")
     assert lines[single + 2].split() == ["tilecount", "trim", "tt_27C_1v20", "1", "10.00"]
     assert lines[single + 3].split() == ["tilecount", "trim", "tt_27C_1v20", "2", "7.00"]

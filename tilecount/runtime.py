@@ -97,6 +97,17 @@ def read_runs(root):
     return runs
 
 
+def table(header, rows):
+    """Print rows under a header, text columns to the left and figures to the right."""
+    right = [all(isinstance(row[number], (int, float)) for row in rows) for number in range(len(header))]
+    lines = [header] + [[f"{cell:.2f}" if isinstance(cell, float) else str(cell) for cell in row] for row in rows]
+    widths = [max(len(cell) for cell in column) for column in zip(*lines)]
+    for cells in lines:
+        print("  ".join(cell.rjust(width) if flush else cell.ljust(width)
+                        for cell, width, flush in zip(cells, widths, right)).rstrip())
+    print()
+
+
 def report(root, runs, top):
     print(f"Core-minutes of the sign-off runs in {root}")
     print("The figures are spans of file times (earliest to latest modification) in each run folder,")
@@ -104,32 +115,26 @@ def report(root, runs, top):
     print()
 
     # sum each configuration
-    totals = defaultdict(float)
-    counts = defaultdict(int)
+    totals = defaultdict(list)
     for one in runs:
-        totals[one.configuration] += one.minutes
-        counts[one.configuration] += 1
-    print(f"{'configuration':<16} {'runs':>6} {'core-min':>9}")
-    for name in sorted(totals):
-        print(f"{name:<16} {counts[name]:>6} {totals[name]:>9.1f}")
-    print(f"{'total':<16} {len(runs):>6} {sum(totals.values()):>9.1f}")
-    print()
+        totals[one.configuration].append(one.minutes)
+    rows = [(name, len(minutes), sum(minutes)) for name, minutes in sorted(totals.items())]
+    rows.append(("total", len(runs), sum(one.minutes for one in runs)))
+    table(("configuration", "runs", "core-min"), rows)
 
     # sum each bench over its corners and samples
     benches = defaultdict(list)
     for one in runs:
-        benches[one.configuration, one.bench].append(one)
-    longest = sorted(benches.items(), key=lambda item: -sum(one.minutes for one in item[1]))[:top]
+        benches[one.configuration, one.bench].append(one.minutes)
+    longest = sorted(benches.items(), key=lambda item: -sum(item[1]))[:top]
     print(f"{top} longest benches")
-    print(f"{'configuration':<16} {'bench':<32} {'runs':>6} {'core-min':>9}")
-    for (configuration, bench), group in longest:
-        print(f"{configuration:<16} {bench:<32} {len(group):>6} {sum(one.minutes for one in group):>9.1f}")
-    print()
+    table(("configuration", "bench", "runs", "core-min"),
+          [(configuration, bench, len(minutes), sum(minutes)) for (configuration, bench), minutes in longest])
 
     print(f"{top} longest single runs")
-    print(f"{'configuration':<16} {'bench':<32} {'corner':<32} {'sample':>6} {'min':>7}")
-    for one in sorted(runs, key=lambda one: -one.minutes)[:top]:
-        print(f"{one.configuration:<16} {one.bench:<32} {one.corner:<32} {one.sample:>6} {one.minutes:>7.2f}")
+    table(("configuration", "bench", "corner", "sample", "min"),
+          [(one.configuration, one.bench, one.corner, one.sample, one.minutes)
+           for one in sorted(runs, key=lambda one: -one.minutes)[:top]])
 
 
 def main(argv=None):
