@@ -67,3 +67,13 @@ def test_a_later_code_takes_few_strobes_when_the_coupling_is_as_assumed():
     trim_search.thresholds(pixel)
     later = [strobe for strobe in pixel.strobes if strobe.electrons > 1500]
     assert len(later) <= 4
+
+
+def test_target_code_from_a_higher_low_code():
+    assert trim_search.target_code({3: 400.0, 15: 2600.0}) == pytest.approx(3 + 12 * 1100 / 2200)
+
+
+def test_a_pixel_that_fires_at_rest_at_code_0_says_so():
+    pixel = Pixel(need=-6.0e-3)
+    with pytest.raises(trim_search.FiresAtRest, match="no injection"):
+        trim_search.thresholds(pixel)

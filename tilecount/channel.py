@@ -42,6 +42,10 @@ START_OPTIONS = ".option itl1=100 gminsteps=-1\n"
 CODE_STEP = 0.1
 
 
+class FiresAtRest(MeasureError):
+    """The comparator fires with no injected charge: the threshold lies below zero."""
+
+
 @dataclass
 class Strobe:
     """One injection: its level (e-), whether out fired, and amp_out's peak above its rest (V)."""
@@ -214,7 +218,12 @@ class Channel:
                 self.spice.command("delete all")
                 if attempt == len(RETRY_STEPS):
                     raise
-                print(f"{self.name}: retry at {electrons:.1f} e- with {RETRY_STEPS[attempt] * 1e9:.1f} ns steps: {error}")
+                # The reason goes to the log only: it holds ngspice's own words for a run that this
+                # retry may still finish.
+                with open(self.spice.log_path, "a") as log:
+                    log.write(f"retry: {error}\n")
+                print(f"{self.name}: retry at {electrons:.1f} e- with {RETRY_STEPS[attempt] * 1e9:.1f} ns steps "
+                      f"after a run that did not finish, see {self.spice.log_path.name}")
                 continue
             self.strobes.append(strobe)
             self.spice.command("destroy all")
@@ -253,7 +262,7 @@ def bisect(channel, estimate, width, resolution, known=()):
         if level is None or (low is not None and level <= low) or (high is not None and level >= high):
             if low is None:
                 if high <= 0:
-                    raise MeasureError(f"{channel.name}: fires with no injection")
+                    raise FiresAtRest(f"{channel.name}: fires with no injection at code {getattr(channel, 'code', '?')}")
                 level = max(high - width, 0.0)
                 width *= 2
             elif high is None:

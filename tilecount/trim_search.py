@@ -4,11 +4,12 @@ import math
 import os
 from pathlib import Path
 
-from .channel import AMP, BL, Channel, bisect
+from .channel import AMP, BL, Channel, FiresAtRest, bisect
 from .waves import MeasureError, run
 
 TARGET = 1500
 CODES = (0, 15)
+LOW_CODES = (3, 15)
 
 # Each threshold is bracketed to 10 e-, under a tenth of a trim step (about 130 e-), and quoted as
 # the middle of its bracket.
@@ -20,7 +21,7 @@ RESOLUTION = 10
 # spread of the comparator's offset, and a later code only the change of the coupled share with the
 # peak, so its window is narrower. A window that misses is widened.
 GAIN_GUESS = 10e-6
-NEED_GUESS = 1.5e-3
+NEED_GUESS = 0.2e-3
 COUPLING = 0.07
 FIRST_WIDTH = 250
 NEXT_WIDTH = 20
@@ -55,17 +56,21 @@ def thresholds(channel, codes=CODES):
         start = len(channel.strobes)
 
         # The first code places one strobe to learn the gain, the others take the gain found.
+        known = []
         if reference is None:
             first = channel.fires(max(estimate(margin, gain), 0.0))
-            gain = gain_of(first)
-            threshold = bisect(channel, estimate(margin, gain), FIRST_WIDTH, RESOLUTION, known=[first])
+            known.append(first)
+            if not first.fired:
+                gain = gain_of(first)
+            threshold = bisect(channel, estimate(margin, gain), FIRST_WIDTH, RESOLUTION, known=known)
         else:
             threshold = bisect(channel, estimate(margin, gain, reference), NEXT_WIDTH, RESOLUTION)
 
         # take the gain from the quiet strobe nearest the threshold
         quiet = [strobe for strobe in channel.strobes[start:] if not strobe.fired]
-        if quiet:
-            gain = gain_of(max(quiet, key=lambda strobe: strobe.electrons))
+        if not quiet:
+            raise MeasureError(f"code {code}: no strobe below the threshold of {threshold:.1f} e-")
+        gain = gain_of(max(quiet, key=lambda strobe: strobe.electrons))
         peak = gain * threshold
         if reference is None:
             reference = (peak - margin, peak)
@@ -77,23 +82,31 @@ def thresholds(channel, codes=CODES):
 
 
 def target_code(found, target=TARGET):
-    """Code at which the threshold reaches target, by linear interpolation between codes 0 and 15."""
-    if found[15] <= found[0]:
-        raise MeasureError(f"the threshold does not rise with the code ({found[0]:.1f} e- at 0, {found[15]:.1f} e- at 15)")
-    return 15 * (target - found[0]) / (found[15] - found[0])
+    """Code at which the threshold reaches target, by linear interpolation between the lowest and
+    the highest code measured."""
+    low, high = min(found), max(found)
+    if found[high] <= found[low]:
+        raise MeasureError(f"the threshold does not rise with the code ({found[low]:.1f} e- at {low}, "
+                           f"{found[high]:.1f} e- at {high})")
+    return low + (high - low) * (target - found[low]) / (found[high] - found[low])
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}")
-    channel = Channel(folder, vdd, name="trim")
-    found = thresholds(channel)
+    try:
+        found = thresholds(Channel(folder, vdd, name="trim"))
+    except FiresAtRest as error:
+        # The pixel's offset puts its threshold at code 0 below zero, where no injection reaches,
+        # so the interpolation starts from the lowest code at which it rests quiet.
+        print(f"{error}; thresholds at codes {LOW_CODES[0]} and 15")
+        found = thresholds(Channel(folder, vdd, codes=LOW_CODES, name="trim_low"), LOW_CODES)
     code = target_code(found)
     if not math.isfinite(code):
         raise MeasureError("no target code")
-    print(f"threshold_code0_e = {found[0]:.6g}")
-    print(f"threshold_code15_e = {found[15]:.6g}")
+    for low in sorted(found):
+        print(f"threshold_code{low}_e = {found[low]:.6g}")
     print(f"target_code = {code:.6g}")
 
 
