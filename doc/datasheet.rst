@@ -294,8 +294,10 @@ and the rows of the high-rate setting set it to 64 nA.
      - loop gain broken at the csa input gate by Middlebrook's double injection, crossover and
        phase margin
    * - trim
-     - one mismatch sample: injected thresholds at codes 0 and 15 by bisection (a command,
-       tilecount/trim_search.py), code that reaches 1500 e-
+     - one mismatch sample at the row's setting: injected thresholds at codes 0 and 15, each
+       bracketed to 10 e- by strobes from one held operating point, and the code that reaches
+       1500 e- (a command, tilecount/trim_search.py on tilecount/channel.py); a pixel that fires
+       with no injection at code 0 is interpolated from code 3
    * - noisy
      - ten 3500 e- hits with a seeded transient noise source scaled to the .noise result
    * - rate

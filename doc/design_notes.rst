@@ -236,6 +236,41 @@ Trim bench too slow
    altered on its source (no reset), the bracket is 0 V to 0.2 V in 8 steps (15 e-), and the
    strobe comes 50 ns after the operating point, about 25 s a sample at typical.
 
+Trim and pixels samples three to four times over their time
+   In the CI run of 765e51d a trim sample took 40 s to 48 s on average and a pixels sample 89 s
+   to 116 s, against 20 s and 25 s. A threshold was a bisection of 8 to 10 transients of 0.4 us,
+   each in the fixture's tight tolerances and with its own operating point, in an ngspice process
+   of its own per bench, and each pixels sample repeated the trim sample's bisection. The
+   thresholds now come from tilecount/channel.py, which drives ngspice as a shared library
+   (tilecount/spice.py) and loads the circuit once: each code's operating point is found once by
+   source stepping and held as a nodeset, a strobe at 20 ns stops at the first edge of out, and
+   a bisection to 10 e- starts from an estimate made from the DC margin of bl over amp_out and
+   the peak gain of the first strobe. A threshold takes 3 to 9 strobes of about 0.5 s. The
+   strobes use ngspice's default reltol and trtol, which give the same threshold as the
+   fixture's within 0.3 e- (sample 1 at typical).
+
+Thresholds that followed the history of the run
+   After a DC sweep that tripped the comparator, later strobes in the same circuit fired 4 e- to
+   5 e- lower (sample 1 at typical, 576 e- against 581 e-). Each operating point starts from the
+   last solution, and the counter's flip-flop and the stacked nodes of the injection switch's
+   NOR gates have DC values that only leakage defines, so they kept the values the sweep left.
+   The old bisection had the same dependence on the order of its steps. Every change of code
+   now rebuilds the circuit with reset, and DC sweeps run only after the strobes of their code.
+
+Pixels whose threshold at code 0 lies below zero
+   At ff, 70 C, sample 17 of the trim bench fires with no injection at code 0 at both supplies,
+   because its comparator offset exceeds the margin of bl at code 0. The old bisection counted
+   that as a threshold near 7 e- and put the target code too high. Such a pixel is now measured
+   at codes 3 and 15 and its target code interpolated between them (11.2 for that sample at
+   1.08 V).
+
+Rows that ran the fixture's ikrum
+   The trim, model and pixels commands included the fixture after signoff's header, so its
+   `.param ikrum=16n` won over a row's `at = {ikrum = 64e-9}`, and a row at the high-rate setting
+   would have measured the standard one. Every command deck now repeats the header's parameters
+   after its body, prints the value that each of them took, and fails when one differs from the
+   row (tilecount/waves.py, circuit and check_settings; tests/test_settings.py).
+
 Inverted comparator counted as correct
    A planted netlist slip that swaps the comparator inputs was not caught: the comparator then
    rests high and falls during a hit, and its rising edge on the hit's return fell in the same
