@@ -9,11 +9,11 @@ vsup vdd 0 {vdd}
 .include ../blocks/baseline.inc
 erest in 0 rest 0 1
 
-* vinj through 1k with 10 pF, strobe through 100 ohm rising at 20 ns
+* vinj through 1k with 10 pF, strobe through 100 ohm rising at 5 ns
 vvinj vinjsource 0 {vinj_level}
 rvinj vinjsource vinj 1k
 cvinj vinj 0 10p
-vstrobe strobe 0 pulse(0 {vdd} 20n 1n 1n 99n 1u)
+vstrobe strobe 0 pulse(0 {vdd} 5n 1n 1n 99n 1u)
 rstrobe strobe inj 100
 xinject vdd 0 inj vinj in inject_switch
 
@@ -21,10 +21,10 @@ xinject vdd 0 inj vinj in inject_switch
 .control
 set num_threads=1
 save erest#branch
-tran 50p 115n
+tran 50p 100n 0 1n
 
 * charge of the rising edge over nominal Cinj times vinj, electrons into in
-meas tran charge integ erest#branch from=15n to=115n
+meas tran charge integ erest#branch from=2n to=100n
 let injection_ratio = -charge/(@vvinj[dc]*cinj_farads)
 print injection_ratio
 .endc
