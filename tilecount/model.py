@@ -172,12 +172,7 @@ def fit_amplifier(folder, figures, parameters, vdd, tolerance=0.02):
 
     def errors(logarithms):
         trial.update({name: math.exp(value) for name, value in zip(names, logarithms)})
-        text = ("* amplifier model run\n" + fixture(trial, vdd) +
-                f".param electron={ELECTRON}\n"
-                "idet in 0 pwl(0 0\n"
-                "+ 1u 0 1.001u {350*electron/10n} 1.010u {350*electron/10n} 1.011u 0\n"
-                "+ 4u 0 4.001u {2000*electron/10n} 4.010u {2000*electron/10n} 4.011u 0\n"
-                "+ 8u 0 8.001u {27800*electron/10n} 8.010u {27800*electron/10n} 8.011u 0)\n"
+        text = ("* amplifier model run\n" + fixture(trial, vdd) + f".include {BLOCKS / 'hits.inc'}\nxhits in hits\n"
                 f".control\npre_osdi {OSDI}\n{control}.endc\n.end\n")
         found = read_figures(ngspice(folder, "amplifier_model", text), targets)
         return [found[name] / targets[name] - 1 for name in targets]

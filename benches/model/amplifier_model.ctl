@@ -1,5 +1,8 @@
 * amplifier model run: hits
+* The run stops once the large hit has returned below 50 mV.
 set num_threads=1
 save nchannel#amp
-tran 0.5n 11u 0 5n
+stop when time > 1.6u when v(nchannel#amp) < 0.05
+tran 0.5n 4u 0 5n
+delete all
 let amp = v(nchannel#amp)
