@@ -43,3 +43,18 @@ def test_delays_in_the_wrong_order_fail():
 def test_model_card_lists_every_parameter():
     card = model.model_card({"gain": 1.2e14, "vth": 5e-3})
     assert card == ".model channel tilecount_model gain=1.2e+14 vth=0.005\n"
+
+
+def test_model_instances_sit_on_their_own_nodes():
+    text = model.instance({"gain": 1.2e14}, "3")
+    assert ".model channel3 tilecount_model gain=1.2e+14\n" in text
+    assert "nchannel3 vdd 0 in3 inj vinj code0 code1 code2 code3 out3 channel3\n" in text
+    assert "cdet3 in3 0 250f\n" in text and "cout3 out3 0 5f\n" in text
+
+
+def test_fixture_has_one_instance_on_in_and_out():
+    text = model.fixture({"gain": 1.2e14}, 1.2)
+    assert "nchannel vdd 0 in inj vinj code0 code1 code2 code3 out channel\n" in text
+    assert text.count("tilecount_model") == 1
+    assert "vsup vdd 0 1.2\n" in text
+

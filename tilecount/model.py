@@ -5,6 +5,7 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares
 
@@ -36,6 +37,13 @@ AMPLIFIER_TARGETS = ("peak350_mv", "peak2000_mv", "rise2000_ns", "return_ns")
 
 # factor by which a fitted amplifier parameter may leave its starting value
 FIT_RANGE = 5.0
+
+# Newton rounds of the amplifier fit, their difference step and largest stride in logarithms, and
+# the worst error that ends them
+FIT_ROUNDS = 12
+FIT_STEP = 1e-3
+FIT_STRIDE = 2.0
+FIT_CLOSE = 5e-4
 
 # the comparator steps of benches/model/comparator.sp, in volts
 UNDERDRIVE = 5e-3
@@ -134,18 +142,24 @@ def comparator_state(small_delay, large_delay, couple, tau_couple, underdrive=UN
     return tuple(map(math.exp, result.x))
 
 
-def model_card(parameters):
+def model_card(parameters, name="channel"):
     """The .model line of the channel model."""
-    words = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    return f".model channel tilecount_model {words}\n"
+    words = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    return f".model {name} tilecount_model {words}\n"
+
+
+def instance(parameters, suffix=""):
+    """One model instance with its detector and output loads, on nodes in and out with the suffix."""
+    return (f"{model_card(parameters, 'channel' + suffix)}"
+            f"nchannel{suffix} vdd 0 in{suffix} inj vinj code0 code1 code2 code3 out{suffix} channel{suffix}\n"
+            f"cdet{suffix} in{suffix} 0 250f\n"
+            f"cout{suffix} out{suffix} 0 5f\n")
 
 
 def fixture(parameters, vdd):
     """Model instance with the channel's sources: detector, injection, code and supply."""
     return (f"vsup vdd 0 {vdd}\n"
-            f"{model_card(parameters)}"
-            "nchannel vdd 0 in inj vinj code0 code1 code2 code3 out channel\n"
-            "cdet in 0 250f\n"
+            f"{instance(parameters)}"
             ".param c0=0 c1=0 c2=0 c3=0 vinj_level=0 charge=0\n"
             "bc0 code0 0 v={c0}*v(vdd)\n"
             "bc1 code1 0 v={c1}*v(vdd)\n"
@@ -155,46 +169,82 @@ def fixture(parameters, vdd):
             "rvinj vinj_s vinj 1k\n"
             "cvinj vinj 0 10p\n"
             f"vstrobe inj_s 0 pulse(0 {vdd} 50n 1n 1n 1u 2u 1)\n"
-            "rinj inj_s inj 100\n"
-            "cout out 0 5f\n")
+            "rinj inj_s inj 100\n")
+
+
+def amplifier_trials(folder, trials, vdd, targets):
+    """Figures of the amplifier model run for each parameter set in trials, all in one ngspice run.
+
+    Every set is an instance of its own with its own hits, and the run stops once every instance
+    has returned from the large hit.
+    """
+    suffixes = [str(number) for number in range(len(trials))]
+    text = "* amplifier model runs\n" + fixture(trials[0], vdd) + f".include {BLOCKS / 'hits.inc'}\nxhits in hits\n"
+    for suffix, trial in zip(suffixes[1:], trials[1:]):
+        text += instance(trial, suffix) + f"xhits{suffix} in{suffix} hits\n"
+    nodes = ["nchannel#amp"] + [f"nchannel{suffix}#amp" for suffix in suffixes[1:]]
+    control = ("set num_threads=1\n"
+               f"save {' '.join(nodes)}\n"
+               "stop when time > 1.6u" + "".join(f" when v({node}) < 0.05" for node in nodes) + "\n"
+               "tran 0.5n 4u 0 5n\n"
+               "delete all\n")
+    pulse = (BLOCKS / "pulse.ctl").read_text()
+    for suffix, node in zip(suffixes, nodes):
+        control += f"echo \"trial {suffix}\"\nlet amp = v({node})\n{pulse}"
+    log = ngspice(folder, "amplifier_model", f"{text}.control\npre_osdi {OSDI}\n{control}.endc\n.end\n")
+    sections = re.split(r"(?m)^trial \d+$", log)[1:]
+    if len(sections) != len(trials):
+        raise MeasureError(f"the amplifier model run printed {len(sections)} trials, not {len(trials)}")
+    return [read_figures(section, targets) for section in sections]
 
 
 def fit_amplifier(folder, figures, parameters, vdd, tolerance=0.02):
     """Gain, rise, return rate and linear range of the model that give the amplifier run's pulses.
 
-    The four parameters are fitted in logarithms by least squares on the relative errors of the
-    figures in AMPLIFIER_TARGETS. Every error must end within tolerance.
+    The four parameters are fitted in logarithms by Newton's method on the relative errors of the
+    figures in AMPLIFIER_TARGETS, each step with a Jacobian from forward differences that share
+    one ngspice run with the step's own trial. Every error must end within tolerance.
     """
     names = ("gain", "tau_rise", "return_rate", "vlin")
     targets = {name: figures[name] for name in AMPLIFIER_TARGETS}
-    control = (BLOCKS / "amplifier_model.ctl").read_text() + (BLOCKS / "pulse.ctl").read_text()
-    trial = dict(parameters)
 
-    def errors(logarithms):
-        trial.update({name: math.exp(value) for name, value in zip(names, logarithms)})
-        text = ("* amplifier model run\n" + fixture(trial, vdd) + f".include {BLOCKS / 'hits.inc'}\nxhits in hits\n"
-                f".control\npre_osdi {OSDI}\n{control}.endc\n.end\n")
-        found = read_figures(ngspice(folder, "amplifier_model", text), targets)
-        return [found[name] / targets[name] - 1 for name in targets]
+    def trial(logarithms):
+        return dict(parameters, **{name: math.exp(value) for name, value in zip(names, logarithms)})
 
-    def trial_errors(logarithms):
-        # A trial far from the pulses misses some measure; it only steers the search away.
+    def errors(found):
+        return np.array([found[name] / targets[name] - 1 for name in targets])
+
+    start = np.array([math.log(parameters[name]) for name in names])
+    low, high = start - math.log(FIT_RANGE), start + math.log(FIT_RANGE)
+    point, previous = start, None
+    for round_number in range(FIT_ROUNDS):
+        shifted = [point] + [point + FIT_STEP * unit for unit in np.eye(len(names))]
         try:
-            return errors(logarithms)
+            found = [errors(values) for values in amplifier_trials(folder, [trial(values) for values in shifted], vdd, targets)]
         except MeasureError:
-            return [10.0] * len(targets)
+            # A trial far from the pulses misses some measure, so the step is halved.
+            if previous is None:
+                raise
+            point = (previous + point) / 2
+            continue
+        error = found[0]
+        print(f"amplifier fit, round {round_number + 1}: worst error {max(abs(error)) * 100:.3f}%")
+        if max(abs(error)) < FIT_CLOSE:
+            break
 
-    start = [math.log(parameters[name]) for name in names]
-    low = [value - math.log(FIT_RANGE) for value in start]
-    high = [value + math.log(FIT_RANGE) for value in start]
-    result = least_squares(trial_errors, start, bounds=(low, high), diff_step=1e-3, xtol=1e-6, ftol=1e-8, max_nfev=80)
-    final = errors(result.x)
+        # step by Newton's method, shortened to the largest stride
+        jacobian = np.column_stack([(values - error) / FIT_STEP for values in found[1:]])
+        step = np.linalg.lstsq(jacobian, -error, rcond=None)[0]
+        step *= min(1.0, FIT_STRIDE / max(abs(step)))
+        previous, point = point, np.clip(point + step, low, high)
+
+    final = errors(amplifier_trials(folder, [trial(point)], vdd, targets)[0])
     print("amplifier fit, model against transistors: " +
           ", ".join(f"{name} {error * 100:+.2f}%" for name, error in zip(targets, final)))
-    worst = max(range(len(final)), key=lambda index: abs(final[index]))
+    worst = int(np.argmax(abs(final)))
     if abs(final[worst]) > tolerance:
         raise MeasureError(f"the amplifier fit left {list(targets)[worst]} {final[worst] * 100:.1f}% off")
-    return dict(trial)
+    return trial(point)
 
 
 def fit(folder, figures, vdd):
