@@ -1,5 +1,8 @@
 """Channel model fit"""
 
+import math
+
+import numpy as np
 import pytest
 
 from tilecount import model
@@ -58,3 +61,24 @@ def test_fixture_has_one_instance_on_in_and_out():
     assert text.count("tilecount_model") == 1
     assert "vsup vdd 0 1.2\n" in text
 
+
+def test_amplifier_start_gives_back_a_shaper():
+    tau_rise, tau_fall, gain, vlin = 50e-9, 90e-9, 1.4e14, 0.06
+    times = np.linspace(0.0, 0.6e-6, 60001)
+    wave = model.shaper_pulse(tau_rise, tau_fall, times)
+    top = int(np.argmax(wave))
+    t10, t90 = np.interp([0.1 * wave[top], 0.9 * wave[top]], wave[:top + 1], times[:top + 1])
+    t50 = np.interp(-0.5 * wave[top], -wave[top:], times[top:])
+    figures = {"peak350_mv": gain * 350 * model.ELECTRON * wave[top] * 1e3, "rise350_ns": (t90 - t10) * 1e9,
+               "fall350_ns": t50 * 1e9,
+               "return_ns": tau_fall * math.log(math.sinh(0.12 / vlin) / math.sinh(0.06 / vlin)) * 1e9}
+    start = model.amplifier_start(figures)
+    assert start["tau_rise"] == pytest.approx(tau_rise, rel=0.01)
+    assert start["gain"] == pytest.approx(gain, rel=0.01)
+    assert start["vlin"] == pytest.approx(vlin, rel=0.01)
+    assert start["return_rate"] == pytest.approx(vlin / tau_fall, rel=0.01)
+
+
+def test_amplifier_start_takes_a_linear_return_where_no_range_fits():
+    figures = {"peak350_mv": 3.8, "rise350_ns": 40.0, "fall350_ns": 160.0, "return_ns": 1.0}
+    assert model.amplifier_start(figures)["vlin"] == 1.0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from . import trim_search, waves
 from .waves import MeasureError, run
@@ -21,6 +21,7 @@ ELECTRONS_PER_VOLT = CINJ_NOMINAL / ELECTRON
 TRANSISTOR_STEPS = 10
 MODEL_STEPS = 12
 LEVEL_SPAN = 0.2
+HIT_WIDTH = 10e-9
 
 # figures each block run must print
 BLOCK_FIGURES = {
@@ -198,6 +199,51 @@ def amplifier_trials(folder, trials, vdd, targets):
     return [read_figures(section, targets) for section in sections]
 
 
+def shaper_pulse(tau_rise, tau_fall, times, width=HIT_WIDTH):
+    """Response of a CR-RC shaper with unit charge gain to a square current pulse of unit charge."""
+    if math.isclose(tau_rise, tau_fall, rel_tol=1e-6):
+        tau_fall = tau_rise * (1 + 1e-6)
+
+    def step(time):
+        time = np.maximum(time, 0.0)
+        return tau_fall / (tau_fall - tau_rise) * (tau_fall * (1 - np.exp(-time / tau_fall))
+                                                   - tau_rise * (1 - np.exp(-time / tau_rise)))
+    return (step(times) - step(times - width)) / width
+
+
+def amplifier_start(figures):
+    """Starting values of the amplifier fit, from the 350 e- pulse and the large hit's return.
+
+    The pulse is taken as that of a CR-RC shaper, whose rise and fall time constants give its
+    10% to 90% rise and its fall to half, and whose peak then gives the gain. The linear range is
+    the one whose tanh return takes the large hit from 120 mV to 60 mV in the measured time when
+    it falls with the shaper's fall time constant at small signals.
+    """
+    times = np.linspace(0.0, 0.6e-6, 6001)
+
+    def shape(logarithms):
+        wave = shaper_pulse(*np.exp(logarithms), times)
+        top = int(np.argmax(wave))
+        rising, falling = wave[:top + 1], wave[top:]
+        t10, t90 = np.interp([0.1 * wave[top], 0.9 * wave[top]], rising, times[:top + 1])
+        t50 = np.interp(-0.5 * wave[top], -falling, times[top:])
+        return wave[top], t90 - t10, t50
+
+    rise, fall = figures["rise350_ns"] * 1e-9, figures["fall350_ns"] * 1e-9
+    result = least_squares(lambda logarithms: np.array(shape(logarithms)[1:]) / (rise, fall) - 1,
+                           [math.log(rise / 1.5), math.log(fall / 2.5)], xtol=1e-6)
+    tau_rise, tau_fall = np.exp(result.x)
+    gain = figures["peak350_mv"] * 1e-3 / (350 * ELECTRON * shape(result.x)[0])
+
+    # linear range from the return, and a nearly linear return where none fits
+    ratio = figures["return_ns"] * 1e-9 / tau_fall
+
+    def mismatch(vlin):
+        return math.log(math.sinh(0.12 / vlin) / math.sinh(0.06 / vlin)) - ratio
+    vlin = brentq(mismatch, 1e-3, 1.0) if mismatch(1.0) < 0 else 1.0
+    return {"gain": gain, "tau_rise": tau_rise, "return_rate": vlin / tau_fall, "vlin": vlin}
+
+
 def fit_amplifier(folder, figures, parameters, vdd, tolerance=0.02):
     """Gain, rise, return rate and linear range of the model that give the amplifier run's pulses.
 
@@ -252,13 +298,7 @@ def fit(folder, figures, vdd):
     couple, tau_couple = figures["couple_share"], figures["couple_tau_ns"] * 1e-9
     tau_comp, vs_comp = comparator_state(figures["delay_2mv_ns"], figures["delay_8mv_ns"], couple, tau_couple)
     print(f"comparator state: {tau_comp * 1e9:.2f} ns, {vs_comp * 1e3:.2f} mV")
-    start = {
-        "gain": figures["peak2000_mv"] * 1e-3 / (2000 * ELECTRON),
-        "tau_rise": figures["rise2000_ns"] * 1e-9 / 2.2,
-        "return_rate": 0.06 / (figures["return_ns"] * 1e-9),
-        "vlin": 0.08,
-    }
-    parameters = fit_amplifier(folder, figures, start, vdd)
+    parameters = fit_amplifier(folder, figures, amplifier_start(figures), vdd)
     parameters.update({
         "vth": (figures["vth_mv"] - figures["baseline_mv"] + figures["level_0_mv"]) * 1e-3,
         "voff": figures["trip_mv"] * 1e-3,
