@@ -113,11 +113,14 @@ def comparator_delay(tau, vs, couple, tau_couple, underdrive, overdrive, edge=1e
     crossing.terminal = True
     crossing.direction = 1
 
-    start = [math.tanh(-underdrive / vs), -underdrive]
-    solution = solve_ivp(slopes, (0.0, limit), start, events=crossing, max_step=edge / 2, rtol=1e-8, atol=1e-10)
-    if not len(solution.t_events[0]):
-        return math.inf
-    return solution.t_events[0][0] - edge / 2
+    # integrate the edge and the flat top apart, so that the solver need not find the corner
+    values = [math.tanh(-underdrive / vs), -underdrive]
+    for span in ((0.0, edge), (edge, limit)):
+        solution = solve_ivp(slopes, span, values, method="DOP853", events=crossing, rtol=1e-8, atol=1e-10)
+        if len(solution.t_events[0]):
+            return solution.t_events[0][0] - edge / 2
+        values = solution.y[:, -1]
+    return math.inf
 
 
 def comparator_state(small_delay, large_delay, couple, tau_couple, underdrive=UNDERDRIVE, overdrives=OVERDRIVES):
