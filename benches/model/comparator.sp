@@ -8,13 +8,14 @@
 * the csa input diode on ibn_csa
 xcsadiode ibn_csa ibn_csa 0 0 sg13_lv_nmos w=0.7u l=10u ng=1 m=1
 
-* inputs: inp rests at vref plus vlow and steps by vrise at start, with a 1 ns edge
+* inputs: inp rests at vlow above vth while vonvth is 1 (the DC sweeps) and above vref while it is
+* 0 (the transients), and steps by vrise at start, with a 1 ns edge
 xrbl bl vth 0 rppd w=0.5e-6 l=27.0e-6 b=3 m=1
-erefcopy refcopy 0 vref 0 1
+vonvth onvth 0 1
 vlow low 0 0
 vrise rise 0 0
 vedge edge 0 pwl(0 0 {start} 0 {start+1n} 1)
-binpsource inpsource 0 v=v(refcopy) + v(low) + v(rise)*v(edge)
+binpsource inpsource 0 v=v(vref) + v(onvth)*(v(vth) - v(vref)) + v(low) + v(rise)*v(edge)
 rinp inpsource inp 1k
 xcmp vdd 0 inp bl out pbias pcmp comparator
 cout out 0 5f
@@ -25,27 +26,18 @@ set num_threads=1
 save out inp bl vref vth vdd
 set start = 30n
 
-* rising trip of inp - vth by a slow DC sweep of vlow in 20 uV steps, on the grid of a sweep from
-* span_low. The sweep covers 1 mV about the threshold first, and where the trip lies outside, a
-* sweep in 0.5 mV steps over span_low to span_high finds it.
-op
-let half = v(vdd)/2
+* rising trip of inp - vth by a slow DC sweep in 20 uV steps, on a grid from 20 mV below vth
+* The first sweep covers 1 mV either side of vth. Where the trip lies outside it, a sweep in 0.5 mV
+* steps over 20 mV either side finds it first.
+dc vlow -1m 1m 20u
+let half = v(vdd)[0]/2
 set half = $&half
-let span_low = v(vth) - v(vref) - 0.02
-let span_high = v(vth) - v(vref) + 0.02
-set span_low = $&span_low
-set span_high = $&span_high
-let fine_low = $span_low + 19m
-let fine_high = fine_low + 2m
-set fine_low = $&fine_low
-set fine_high = $&fine_high
-dc vlow $fine_low $fine_high 20u
 let last = length(v(out)) - 1
 if v(out)[0] > $half or v(out)[last] < $half
   echo "trip outside the first sweep"
-  dc vlow $span_low $span_high 0.5m
+  dc vlow -20m 20m 0.5m
   meas dc coarse when v(out)=$half rise=1
-  let fine_low = $span_low + 20u*floor((coarse - $span_low)/20u - 30)
+  let fine_low = 20u*floor(coarse/20u - 30)
   let fine_high = fine_low + 1.2m
   set fine_low = $&fine_low
   set fine_high = $&fine_high
@@ -57,7 +49,9 @@ meas dc trip find difference at=trip_at
 let trip_mv = trip*1e3
 let vth_mv = (v(vth)[0] - v(vref)[0])*1e3
 print trip_mv vth_mv
-set trip = $&trip_at
+let trip_above_vref = vth_mv*1e-3 + trip_at
+set trip = $&trip_above_vref
+alter vonvth dc = 0
 
 * share of a 20 mV step on inp that reaches inn, from 25 mV to 5 mV below the trip, and its decay
 let level = $trip - 0.025
