@@ -82,3 +82,55 @@ def test_amplifier_start_gives_back_a_shaper():
 def test_amplifier_start_takes_a_linear_return_where_no_range_fits():
     figures = {"peak350_mv": 3.8, "rise350_ns": 40.0, "fall350_ns": 160.0, "return_ns": 1.0}
     assert model.amplifier_start(figures)["vlin"] == 1.0
+
+
+def test_amplifier_trials_read_each_instance(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_ngspice(folder, name, text):
+        decks.append(text)
+        return "".join(f"trial {number}\npeak350_mv = {3 + number}\nrise2000_ns = 40\n" for number in range(2))
+
+    monkeypatch.setattr(model, "ngspice", fake_ngspice)
+    found = model.amplifier_trials(tmp_path, [{"gain": 1e14}, {"gain": 2e14}], 1.2, ["peak350_mv", "rise2000_ns"])
+    assert found == [{"peak350_mv": 3.0, "rise2000_ns": 40.0}, {"peak350_mv": 4.0, "rise2000_ns": 40.0}]
+    assert "nchannel1 vdd 0 in1 " in decks[0] and "xhits1 in1 hits\n" in decks[0]
+    assert "when v(nchannel#amp) < 0.05 when v(nchannel1#amp) < 0.05" in decks[0]
+
+
+def test_amplifier_trials_with_a_lost_instance_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "ngspice", lambda folder, name, text: "trial 0\npeak350_mv = 3\n")
+    with pytest.raises(MeasureError):
+        model.amplifier_trials(tmp_path, [{"gain": 1e14}, {"gain": 2e14}], 1.2, ["peak350_mv"])
+
+
+def smooth_amplifier(trials):
+    """Figures of a made-up amplifier whose figures move smoothly and together with the parameters."""
+    found = []
+    for trial in trials:
+        gain, rise, rate, vlin = (trial[name] for name in ("gain", "tau_rise", "return_rate", "vlin"))
+        found.append({"peak350_mv": gain * 2.5e-17 * (1 + 0.02 * vlin / 0.06),
+                      "peak2000_mv": gain * 1.5e-16 * (rise / 5e-8) ** -0.1,
+                      "rise2000_ns": rise * 7.5e8 * (vlin / 0.06) ** 0.05,
+                      "return_ns": 0.06 / rate * 1e9 * (vlin / 0.06) ** 0.3})
+    return found
+
+
+def test_newton_fit_finds_a_smooth_amplifier(monkeypatch, tmp_path):
+    truth = {"gain": 1.5e14, "tau_rise": 5.4e-8, "return_rate": 6.6e5, "vlin": 0.058}
+    figures = smooth_amplifier([truth])[0]
+    monkeypatch.setattr(model, "amplifier_trials", lambda folder, trials, vdd, targets: smooth_amplifier(trials))
+    start = {"gain": 1.2e14, "tau_rise": 6.5e-8, "return_rate": 6.0e5, "vlin": 0.04}
+    fitted = model.fit_amplifier(tmp_path, figures, start, 1.2)
+    found = smooth_amplifier([fitted])[0]
+    for name in model.AMPLIFIER_TARGETS:
+        assert found[name] == pytest.approx(figures[name], rel=model.FIT_CLOSE)
+
+
+def test_fit_that_cannot_reach_the_pulses_fails(monkeypatch, tmp_path):
+    figures = {"peak350_mv": 3.8, "peak2000_mv": 22.0, "rise2000_ns": 40.0, "return_ns": 100.0}
+    flat = {"peak350_mv": 1.0, "peak2000_mv": 1.0, "rise2000_ns": 1.0, "return_ns": 1.0}
+    monkeypatch.setattr(model, "amplifier_trials", lambda folder, trials, vdd, targets: [flat] * len(trials))
+    start = {"gain": 1.2e14, "tau_rise": 6.5e-8, "return_rate": 6.0e5, "vlin": 0.04}
+    with pytest.raises(MeasureError):
+        model.fit_amplifier(tmp_path, figures, start, 1.2)

@@ -284,6 +284,8 @@ def fit_amplifier(folder, figures, parameters, vdd, tolerance=0.02):
         # step by Newton's method, shortened to the largest stride
         jacobian = np.column_stack([(values - error) / FIT_STEP for values in found[1:]])
         step = np.linalg.lstsq(jacobian, -error, rcond=None)[0]
+        if not step.any():
+            break
         step *= min(1.0, FIT_STRIDE / max(abs(step)))
         previous, point = point, np.clip(point + step, low, high)
 
