@@ -21,10 +21,10 @@ xinject vdd 0 inj vinj in inject_switch
 .control
 set num_threads=1
 save erest#branch
-tran 50p 100n 0 1n
+tran 50p 30n 0 1n
 
 * charge of the rising edge over nominal Cinj times vinj, electrons into in
-meas tran charge integ erest#branch from=2n to=100n
+meas tran charge integ erest#branch from=2n to=30n
 let injection_ratio = -charge/(@vvinj[dc]*cinj_farads)
 print injection_ratio
 .endc
