@@ -5,8 +5,9 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from . import trim_search, waves
 from .channel import Channel
@@ -20,6 +21,7 @@ CINJ_NOMINAL = 2.992e-15
 ELECTRONS_PER_VOLT = CINJ_NOMINAL / ELECTRON
 MODEL_STEPS = 12
 LEVEL_SPAN = 0.2
+HIT_WIDTH = 10e-9
 
 # figures each block run must print
 BLOCK_FIGURES = {
@@ -36,6 +38,13 @@ AMPLIFIER_TARGETS = ("peak350_mv", "peak2000_mv", "rise2000_ns", "return_ns")
 
 # factor by which a fitted amplifier parameter may leave its starting value
 FIT_RANGE = 5.0
+
+# Newton rounds of the amplifier fit, their difference step and largest stride in logarithms, and
+# the worst error that ends them
+FIT_ROUNDS = 12
+FIT_STEP = 1e-3
+FIT_STRIDE = 2.0
+FIT_CLOSE = 5e-4
 
 # the comparator steps of benches/model/comparator.sp, in volts
 UNDERDRIVE = 5e-3
@@ -105,11 +114,14 @@ def comparator_delay(tau, vs, couple, tau_couple, underdrive, overdrive, edge=1e
     crossing.terminal = True
     crossing.direction = 1
 
-    start = [math.tanh(-underdrive / vs), -underdrive]
-    solution = solve_ivp(slopes, (0.0, limit), start, events=crossing, max_step=edge / 2, rtol=1e-8, atol=1e-10)
-    if not len(solution.t_events[0]):
-        return math.inf
-    return solution.t_events[0][0] - edge / 2
+    # integrate the edge and the flat top apart, so that the solver need not find the corner
+    values = [math.tanh(-underdrive / vs), -underdrive]
+    for span in ((0.0, edge), (edge, limit)):
+        solution = solve_ivp(slopes, span, values, method="DOP853", events=crossing, rtol=1e-8, atol=1e-10)
+        if len(solution.t_events[0]):
+            return solution.t_events[0][0] - edge / 2
+        values = solution.y[:, -1]
+    return math.inf
 
 
 def comparator_state(small_delay, large_delay, couple, tau_couple, underdrive=UNDERDRIVE, overdrives=OVERDRIVES):
@@ -135,18 +147,24 @@ def comparator_state(small_delay, large_delay, couple, tau_couple, underdrive=UN
     return tuple(map(math.exp, result.x))
 
 
-def model_card(parameters):
+def model_card(parameters, name="channel"):
     """The .model line of the channel model."""
-    words = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    return f".model channel tilecount_model {words}\n"
+    words = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    return f".model {name} tilecount_model {words}\n"
+
+
+def instance(parameters, suffix=""):
+    """One model instance with its detector and output loads, on nodes in and out with the suffix."""
+    return (f"{model_card(parameters, 'channel' + suffix)}"
+            f"nchannel{suffix} vdd 0 in{suffix} inj vinj code0 code1 code2 code3 out{suffix} channel{suffix}\n"
+            f"cdet{suffix} in{suffix} 0 250f\n"
+            f"cout{suffix} out{suffix} 0 5f\n")
 
 
 def fixture(parameters, vdd):
     """Model instance with the channel's sources: detector, injection, code and supply."""
     return (f"vsup vdd 0 {vdd}\n"
-            f"{model_card(parameters)}"
-            "nchannel vdd 0 in inj vinj code0 code1 code2 code3 out channel\n"
-            "cdet in 0 250f\n"
+            f"{instance(parameters)}"
             ".param c0=0 c1=0 c2=0 c3=0 vinj_level=0 charge=0\n"
             "bc0 code0 0 v={c0}*v(vdd)\n"
             "bc1 code1 0 v={c1}*v(vdd)\n"
@@ -156,51 +174,129 @@ def fixture(parameters, vdd):
             "rvinj vinj_s vinj 1k\n"
             "cvinj vinj 0 10p\n"
             f"vstrobe inj_s 0 pulse(0 {vdd} 50n 1n 1n 1u 2u 1)\n"
-            "rinj inj_s inj 100\n"
-            "cout out 0 5f\n")
+            "rinj inj_s inj 100\n")
+
+
+def amplifier_trials(folder, trials, vdd, targets):
+    """Figures of the amplifier model run for each parameter set in trials, all in one ngspice run.
+
+    Every set is an instance of its own with its own hits, and the run stops once every instance
+    has returned from the large hit.
+    """
+    suffixes = [str(number) for number in range(len(trials))]
+    text = "* amplifier model runs\n" + fixture(trials[0], vdd) + f".include {BLOCKS / 'hits.inc'}\nxhits in hits\n"
+    for suffix, trial in zip(suffixes[1:], trials[1:]):
+        text += instance(trial, suffix) + f"xhits{suffix} in{suffix} hits\n"
+    nodes = ["nchannel#amp"] + [f"nchannel{suffix}#amp" for suffix in suffixes[1:]]
+    control = ("set num_threads=1\n"
+               f"save {' '.join(nodes)}\n"
+               "stop when time > 1.6u" + "".join(f" when v({node}) < 0.05" for node in nodes) + "\n"
+               "tran 0.5n 4u 0 5n\n"
+               "delete all\n")
+    pulse = (BLOCKS / "pulse.ctl").read_text()
+    for suffix, node in zip(suffixes, nodes):
+        control += f"echo \"trial {suffix}\"\nlet amp = v({node})\n{pulse}"
+    log = ngspice(folder, "amplifier_model", f"{text}.control\npre_osdi {OSDI}\n{control}.endc\n.end\n")
+    sections = re.split(r"(?m)^trial \d+$", log)[1:]
+    if len(sections) != len(trials):
+        raise MeasureError(f"the amplifier model run printed {len(sections)} trials, not {len(trials)}")
+    return [read_figures(section, targets) for section in sections]
+
+
+def shaper_pulse(tau_rise, tau_fall, times, width=HIT_WIDTH):
+    """Response of a CR-RC shaper with unit charge gain to a square current pulse of unit charge."""
+    if math.isclose(tau_rise, tau_fall, rel_tol=1e-6):
+        tau_fall = tau_rise * (1 + 1e-6)
+
+    def step(time):
+        time = np.maximum(time, 0.0)
+        return tau_fall / (tau_fall - tau_rise) * (tau_fall * (1 - np.exp(-time / tau_fall))
+                                                   - tau_rise * (1 - np.exp(-time / tau_rise)))
+    return (step(times) - step(times - width)) / width
+
+
+def amplifier_start(figures):
+    """Starting values of the amplifier fit, from the 350 e- pulse and the large hit's return.
+
+    The pulse is taken as that of a CR-RC shaper, whose rise and fall time constants give its
+    10% to 90% rise and its fall to half, and whose peak then gives the gain. The linear range is
+    the one whose tanh return takes the large hit from 120 mV to 60 mV in the measured time when
+    it falls with the shaper's fall time constant at small signals.
+    """
+    times = np.linspace(0.0, 0.6e-6, 6001)
+
+    def shape(logarithms):
+        wave = shaper_pulse(*np.exp(logarithms), times)
+        top = int(np.argmax(wave))
+        rising, falling = wave[:top + 1], wave[top:]
+        t10, t90 = np.interp([0.1 * wave[top], 0.9 * wave[top]], rising, times[:top + 1])
+        t50 = np.interp(-0.5 * wave[top], -falling, times[top:])
+        return wave[top], t90 - t10, t50
+
+    rise, fall = figures["rise350_ns"] * 1e-9, figures["fall350_ns"] * 1e-9
+    result = least_squares(lambda logarithms: np.array(shape(logarithms)[1:]) / (rise, fall) - 1,
+                           [math.log(rise / 1.5), math.log(fall / 2.5)], xtol=1e-6)
+    tau_rise, tau_fall = np.exp(result.x)
+    gain = figures["peak350_mv"] * 1e-3 / (350 * ELECTRON * shape(result.x)[0])
+
+    # linear range from the return, and a nearly linear return where none fits
+    ratio = figures["return_ns"] * 1e-9 / tau_fall
+
+    def mismatch(vlin):
+        return math.log(math.sinh(0.12 / vlin) / math.sinh(0.06 / vlin)) - ratio
+    vlin = brentq(mismatch, 1e-3, 1.0) if mismatch(1.0) < 0 else 1.0
+    return {"gain": gain, "tau_rise": tau_rise, "return_rate": vlin / tau_fall, "vlin": vlin}
 
 
 def fit_amplifier(folder, figures, parameters, vdd, tolerance=0.02):
     """Gain, rise, return rate and linear range of the model that give the amplifier run's pulses.
 
-    The four parameters are fitted in logarithms by least squares on the relative errors of the
-    figures in AMPLIFIER_TARGETS. Every error must end within tolerance.
+    The four parameters are fitted in logarithms by Newton's method on the relative errors of the
+    figures in AMPLIFIER_TARGETS, each step with a Jacobian from forward differences that share
+    one ngspice run with the step's own trial. Every error must end within tolerance.
     """
     names = ("gain", "tau_rise", "return_rate", "vlin")
     targets = {name: figures[name] for name in AMPLIFIER_TARGETS}
-    control = (BLOCKS / "amplifier_model.ctl").read_text() + (BLOCKS / "pulse.ctl").read_text()
-    trial = dict(parameters)
 
-    def errors(logarithms):
-        trial.update({name: math.exp(value) for name, value in zip(names, logarithms)})
-        text = ("* amplifier model run\n" + fixture(trial, vdd) +
-                f".param electron={ELECTRON}\n"
-                "idet in 0 pwl(0 0\n"
-                "+ 1u 0 1.001u {350*electron/10n} 1.010u {350*electron/10n} 1.011u 0\n"
-                "+ 4u 0 4.001u {2000*electron/10n} 4.010u {2000*electron/10n} 4.011u 0\n"
-                "+ 8u 0 8.001u {27800*electron/10n} 8.010u {27800*electron/10n} 8.011u 0)\n"
-                f".control\npre_osdi {OSDI}\n{control}.endc\n.end\n")
-        found = read_figures(ngspice(folder, "amplifier_model", text), targets)
-        return [found[name] / targets[name] - 1 for name in targets]
+    def trial(logarithms):
+        return dict(parameters, **{name: math.exp(value) for name, value in zip(names, logarithms)})
 
-    def trial_errors(logarithms):
-        # A trial far from the pulses misses some measure; it only steers the search away.
+    def errors(found):
+        return np.array([found[name] / targets[name] - 1 for name in targets])
+
+    start = np.array([math.log(parameters[name]) for name in names])
+    low, high = start - math.log(FIT_RANGE), start + math.log(FIT_RANGE)
+    point, previous = start, None
+    for round_number in range(FIT_ROUNDS):
+        shifted = [point] + [point + FIT_STEP * unit for unit in np.eye(len(names))]
         try:
-            return errors(logarithms)
+            found = [errors(values) for values in amplifier_trials(folder, [trial(values) for values in shifted], vdd, targets)]
         except MeasureError:
-            return [10.0] * len(targets)
+            # A trial far from the pulses misses some measure, so the step is halved.
+            if previous is None:
+                raise
+            point = (previous + point) / 2
+            continue
+        error = found[0]
+        print(f"amplifier fit, round {round_number + 1}: worst error {max(abs(error)) * 100:.3f}%")
+        if max(abs(error)) < FIT_CLOSE:
+            break
 
-    start = [math.log(parameters[name]) for name in names]
-    low = [value - math.log(FIT_RANGE) for value in start]
-    high = [value + math.log(FIT_RANGE) for value in start]
-    result = least_squares(trial_errors, start, bounds=(low, high), diff_step=1e-3, xtol=1e-6, ftol=1e-8, max_nfev=80)
-    final = errors(result.x)
+        # step by Newton's method, shortened to the largest stride
+        jacobian = np.column_stack([(values - error) / FIT_STEP for values in found[1:]])
+        step = np.linalg.lstsq(jacobian, -error, rcond=None)[0]
+        if not step.any():
+            break
+        step *= min(1.0, FIT_STRIDE / max(abs(step)))
+        previous, point = point, np.clip(point + step, low, high)
+
+    final = errors(amplifier_trials(folder, [trial(point)], vdd, targets)[0])
     print("amplifier fit, model against transistors: " +
           ", ".join(f"{name} {error * 100:+.2f}%" for name, error in zip(targets, final)))
-    worst = max(range(len(final)), key=lambda index: abs(final[index]))
+    worst = int(np.argmax(abs(final)))
     if abs(final[worst]) > tolerance:
         raise MeasureError(f"the amplifier fit left {list(targets)[worst]} {final[worst] * 100:.1f}% off")
-    return dict(trial)
+    return trial(point)
 
 
 def fit(folder, figures, vdd):
@@ -208,13 +304,7 @@ def fit(folder, figures, vdd):
     couple, tau_couple = figures["couple_share"], figures["couple_tau_ns"] * 1e-9
     tau_comp, vs_comp = comparator_state(figures["delay_2mv_ns"], figures["delay_8mv_ns"], couple, tau_couple)
     print(f"comparator state: {tau_comp * 1e9:.2f} ns, {vs_comp * 1e3:.2f} mV")
-    start = {
-        "gain": figures["peak2000_mv"] * 1e-3 / (2000 * ELECTRON),
-        "tau_rise": figures["rise2000_ns"] * 1e-9 / 2.2,
-        "return_rate": 0.06 / (figures["return_ns"] * 1e-9),
-        "vlin": 0.08,
-    }
-    parameters = fit_amplifier(folder, figures, start, vdd)
+    parameters = fit_amplifier(folder, figures, amplifier_start(figures), vdd)
     parameters.update({
         "vth": (figures["vth_mv"] - figures["baseline_mv"] + figures["level_0_mv"]) * 1e-3,
         "voff": figures["trip_mv"] * 1e-3,
