@@ -48,10 +48,12 @@ class FiresAtRest(MeasureError):
 
 @dataclass
 class Strobe:
-    """One injection: its level (e-), whether out fired, and amp_out's peak above its rest (V)."""
+    """One injection: its level (e-), whether out fired, amp_out's peak above its rest (V), and
+    when the run ended (s), at out's first edge if it fired."""
     electrons: float
     fired: bool
     peak: float
+    end: float = 0.0
 
 
 def code_bits(code):
@@ -241,7 +243,7 @@ class Channel:
             raise MeasureError(f"the run stopped at {time[-1] * 1e9:.1f} ns")
         after = time >= STROBE
         peak = float(np.max(amp[after]) - rest) if np.any(after) else 0.0
-        return Strobe(electrons, fired, peak)
+        return Strobe(electrons, fired, peak, float(time[-1]))
 
 
 def bisect(channel, estimate, width, resolution, known=()):
