@@ -106,7 +106,7 @@ class Vectors:
 
     def __init__(self, time, out, amp):
         self.table = {"time": np.array(time), "out": np.array(out), channel.AMP: np.array(amp),
-                      "vref": np.full(len(time), 0.6)}
+                      "vref": np.full(len(time), 0.6), channel.BL: 0.605 + 0.1 * (np.array(amp) - amp[0])}
 
     def vector(self, name):
         return self.table[name]
@@ -123,6 +123,7 @@ def test_judge_reads_a_quiet_and_a_fired_run():
     time = [0, 10e-9, 19e-9, 60e-9, 120e-9, 220e-9]
     quiet = judge(time, [0, 0, 0, 0, 0, 0], [0.601, 0.601, 0.601, 0.606, 0.603, 0.601])
     assert not quiet.fired and quiet.peak == pytest.approx(5e-3)
+    assert quiet.coupled == pytest.approx(0.5e-3) and quiet.end == pytest.approx(220e-9)
     fired = judge(time[:5], [0, 0, 0, 0.1, 0.65], [0.601, 0.601, 0.601, 0.607, 0.606])
     assert fired.fired and fired.peak == pytest.approx(6e-3)
 

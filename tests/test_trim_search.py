@@ -28,7 +28,8 @@ class Pixel:
         return (self.margins[code] + self.need) / (self.gain * (1 - self.coupling))
 
     def fires(self, electrons):
-        strobe = Strobe(electrons, electrons >= self.threshold(self.code), self.gain * electrons)
+        peak = self.gain * electrons
+        strobe = Strobe(electrons, electrons >= self.threshold(self.code), peak, coupled=self.coupling * peak)
         self.strobes.append(strobe)
         return strobe
 

@@ -48,12 +48,14 @@ class FiresAtRest(MeasureError):
 
 @dataclass
 class Strobe:
-    """One injection: its level (e-), whether out fired, amp_out's peak above its rest (V), and
-    when the run ended (s), at out's first edge if it fired."""
+    """One injection: its level (e-), whether out fired, amp_out's peak above its rest (V), when
+    the run ended (s), at out's first edge if it fired, and how far bl had risen above its rest at
+    amp_out's peak (V)."""
     electrons: float
     fired: bool
     peak: float
     end: float = 0.0
+    coupled: float = 0.0
 
 
 def code_bits(code):
@@ -241,9 +243,12 @@ class Channel:
         fired = bool(out[-1] > self.vdd / 2)
         if not fired and time[-1] < WINDOW * (1 - 1e-6):
             raise MeasureError(f"the run stopped at {time[-1] * 1e9:.1f} ns")
-        after = time >= STROBE
-        peak = float(np.max(amp[after]) - rest) if np.any(after) else 0.0
-        return Strobe(electrons, fired, peak, float(time[-1]))
+        after = np.nonzero(time >= STROBE)[0]
+        if not len(after):
+            return Strobe(electrons, fired, 0.0, float(time[-1]))
+        top = after[np.argmax(amp[after])]
+        bl = self.spice.vector(BL)
+        return Strobe(electrons, fired, float(amp[top] - rest), float(time[-1]), float(bl[top] - bl[0]))
 
 
 def bisect(channel, estimate, width, resolution, known=()):

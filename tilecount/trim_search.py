@@ -17,12 +17,12 @@ RESOLUTION = 10
 
 # A first strobe is placed from the DC margin of bl over amp_out and a guess of the peak gain and of
 # what the comparator needs beyond that margin (its offset, its delay and the share of the pulse that
-# its input pair couples onto bl). The window around the first threshold covers about three times the
-# spread of the comparator's offset, and a later code only the change of the coupled share with the
-# peak, so its window is narrower. A window that misses is widened.
+# its input pair couples onto bl). The window around the first threshold covers about twice the
+# spread of the comparator's offset. A later code differs from the first mainly in how much of its
+# larger peak reaches bl, which the quiet strobes of the first code show, so its window is narrow.
+# A window that misses is widened.
 GAIN_GUESS = 10e-6
 NEED_GUESS = 0.2e-3
-COUPLING = 0.07
 FIRST_WIDTH = 250
 NEXT_WIDTH = 20
 
@@ -37,12 +37,13 @@ def gain_of(strobe):
 def estimate(margin, gain, reference=None):
     """Injected charge (e-) at which the peak meets what the comparator needs at this margin (V).
 
-    reference is (need, peak) in V at a threshold already found, or None for the first.
+    reference is (need, peak, share) at a threshold already found: what the peak needed beyond
+    the margin (V), the peak (V) and the share of the peak that reached bl; None for the first.
     """
     if reference is None:
         return (margin + NEED_GUESS) / gain
-    need, peak = reference
-    return (margin + need - COUPLING * peak) / (gain * (1 - COUPLING))
+    need, peak, share = reference
+    return (margin + need - share * peak) / (gain * (1 - share))
 
 
 def thresholds(channel, codes=CODES):
@@ -66,14 +67,15 @@ def thresholds(channel, codes=CODES):
         else:
             threshold = bisect(channel, estimate(margin, gain, reference), NEXT_WIDTH, RESOLUTION)
 
-        # take the gain from the quiet strobe nearest the threshold
+        # take the gain and the coupled share from the quiet strobe nearest the threshold
         quiet = [strobe for strobe in channel.strobes[start:] if not strobe.fired]
         if not quiet:
             raise MeasureError(f"code {code}: no strobe below the threshold of {threshold:.1f} e-")
-        gain = gain_of(max(quiet, key=lambda strobe: strobe.electrons))
+        nearest = max(quiet, key=lambda strobe: strobe.electrons)
+        gain = gain_of(nearest)
         peak = gain * threshold
         if reference is None:
-            reference = (peak - margin, peak)
+            reference = (peak - margin, peak, nearest.coupled / nearest.peak)
         print(f"code {code}: bl {margin * 1e3:.3f} mV above amp_out, peak gain {gain * 1e6:.3f} uV/e-, "
               f"peak at threshold {peak * 1e3:.3f} mV, threshold {threshold:.1f} e- from "
               f"{len(channel.strobes) - start} strobes")
