@@ -3,10 +3,11 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tilecount import leakage
-from tilecount.leakage import bisect, check_log, judge, setting, steps
+from tilecount.leakage import check_log, ended, firing, judge, search, setting, window_clear
 from tilecount.waves import MeasureError, read_wrdata
 
 GENERATOR = Path(__file__).parent / "cases" / "make_leakage_cases.py"
@@ -56,40 +57,112 @@ def test_file_without_out_fails():
         judge({"time": [0.0, 17e-6], "amp_out": [0.7, 0.7]}, 1.2)
 
 
-def test_bisection_finds_the_last_pass():
+def grid_search(tolerance, top, start=None, ceiling=None):
     tried = []
 
     def passes(level):
-        tried.append(level)
-        return level <= 3.3e-9
+        tried.append(round(level * 1e9, 6))
+        return level <= tolerance + 1e-15
 
-    assert bisect(passes, 8e-9) == pytest.approx(3.25e-9)
-    assert tried[0] == 0.0
-    assert len(tried) == 7
+    return search(passes, top, start, ceiling=ceiling), tried
 
 
-def test_bisection_keeps_to_the_passing_side():
-    assert bisect(lambda level: level < 1e-9, 8e-9) == pytest.approx(0.875e-9)
-    assert bisect(lambda level: level <= 1e-9, 8e-9) == pytest.approx(1e-9)
-    assert bisect(lambda level: True, 8e-9) == pytest.approx(7.875e-9)
-    assert bisect(lambda level: True, 32e-9) == pytest.approx(31.875e-9)
+def test_search_from_a_good_start_takes_two_trials():
+    found, tried = grid_search(3.0e-9, 3.35e-9, 3.1e-9)
+    assert found == pytest.approx(3.0e-9)
+    assert tried == [3.0, 3.25]
 
 
-def test_steps_reach_the_resolution():
-    assert [steps(high) for high in (8e-9, 10e-9, 32e-9)] == [6, 7, 8]
-    assert steps(8e-9, 0.5e-9) == 4
+def test_search_steps_down_further_after_each_fail():
+    found, tried = grid_search(1.75e-9, 3.5e-9, 3.1e-9)
+    assert found == pytest.approx(1.75e-9)
+    assert tried == [3.0, 2.75, 2.25, 1.25, 1.75, 2.0]
+
+
+def test_search_keeps_to_the_grid_and_the_passing_side():
+    for tolerance in (0.3e-9, 1.1e-9, 2.6e-9, 7.9e-9):
+        found, tried = grid_search(tolerance, 8e-9)
+        assert found <= tolerance < found + 0.25e-9
+        assert all(level / 0.25 == int(level / 0.25) for level in tried)
+        assert 8.0 not in tried
+
+
+def test_search_without_a_start_bisects():
+    found, tried = grid_search(3.3e-9, 8e-9)
+    assert found == pytest.approx(3.25e-9)
+    assert tried == [4.0, 3.75, 3.25, 3.5]
+
+
+def test_search_widens_when_the_top_passes():
+    found, tried = grid_search(5.2e-9, 2e-9, 1.5e-9, ceiling=8e-9)
+    assert found == pytest.approx(5.0e-9)
+    assert 2.0 in tried and max(tried) < 8.0
+
+
+def test_search_never_tries_the_ceiling():
+    found, tried = grid_search(1.0, 2e-9, 1.5e-9, ceiling=8e-9)
+    assert found == pytest.approx(7.75e-9)
+    assert 8.0 not in tried
 
 
 def test_failing_without_leakage_gives_zero(capsys):
-    tried = []
-
-    def passes(level):
-        tried.append(level)
-        return False
-
-    assert bisect(passes, 8e-9) == 0.0
-    assert tried == [0.0]
+    found, tried = grid_search(-1.0, 1e-9, 0.8e-9)
+    assert found == 0.0
+    assert tried[-1] == 0.0
     assert "fails with no leakage" in capsys.readouterr().out
+
+
+def test_level_zero_is_tried_only_when_nothing_passed():
+    found, tried = grid_search(0.1e-9, 1e-9, 0.8e-9)
+    assert found == 0.0
+    assert tried[-1] == 0.0
+    found, tried = grid_search(0.6e-9, 1e-9, 0.8e-9)
+    assert 0.0 not in tried
+
+
+def sweep(levels, out, amp_out, bl):
+    return {"i-sweep": np.array(levels), "v(out)": np.array(out), "amp_out": np.array(amp_out), "bl": np.array(bl)}
+
+
+def test_firing_level_of_a_sweep():
+    levels = np.linspace(0, 8e-9, 9)
+    amp_out = 0.7 + 4e-3 * levels * 1e9
+    out = np.where(amp_out > 0.716, 1.2, 0.0)
+    top, start = firing(sweep(levels, out, amp_out, np.full(9, 0.716)), 1.2)
+    assert 4e-9 < top < 5e-9
+    assert start == pytest.approx(3.625e-9)
+
+
+def test_sweep_that_never_fires():
+    levels = np.linspace(0, 8e-9, 9)
+    top, start = firing(sweep(levels, np.zeros(9), np.full(9, 0.7), np.full(9, 0.716)), 1.2)
+    assert top is None and start is None
+
+
+def test_sweep_resting_high_from_the_start():
+    levels = np.linspace(0, 8e-9, 9)
+    top, _ = firing(sweep(levels, np.full(9, 1.2), np.full(9, 0.72), np.full(9, 0.716)), 1.2)
+    assert top == 0.0
+
+
+def test_window_clear_holds_until_the_first_hit_window():
+    points = [float(word) for word in window_clear().split()]
+    times, levels = points[::2], points[1::2]
+    assert levels[:2] == [1, 1] and times[1] == pytest.approx(0.91e-6)
+    assert np.all(np.diff(times) > 0)
+    highs = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level == 1 and previous == 0]
+    assert highs == pytest.approx([2.901e-6, 4.901e-6, 6.901e-6])
+
+
+def test_ended_trial_says_why():
+    time = np.linspace(0, 3.3e-6, 331)
+    out = np.where(time > 3.29e-6, 1.2, 0.0)
+    assert "hit window 2" in ended({"time": time, "v(out)": out}, 1.2)
+    time = np.linspace(0, 9.5e-6, 951)
+    out = np.where(time > 9.4e-6, 1.2, 0.0)
+    assert "empty window" in ended({"time": time, "v(out)": out}, 1.2)
+    with pytest.raises(MeasureError, match="no failure"):
+        ended({"time": np.linspace(0, 0.5e-6, 51), "v(out)": np.zeros(51)}, 1.2)
 
 
 def test_setting_falls_back_to_the_standard_one(monkeypatch):
