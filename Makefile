@@ -109,11 +109,14 @@ deadtime: deps netlists gds
 
 # leakage tolerance at codes 8 and 0 at every corner, outside CI; each run also takes the high-rate
 # setting from its rows; logs in build/leakage
+# The corners run one after the other, each with its two settings side by side, so that no more than
+# two simulations run at once.
 leakage: deps netlists gds
 	@mkdir -p build/leakage
 	for corner in tt_27C_1v20 ss_70C_1v08 ss_m20C_1v08 ff_m20C_1v32; do \
-	  signoff sim signoff/tilecount.toml leakage --corner $$corner --out build/leakage/$$corner > build/leakage/$$corner.txt & \
-	done; wait
+	  echo "leakage at $$corner"; \
+	  signoff sim signoff/tilecount.toml leakage --corner $$corner -j 2 --out build/leakage/$$corner > build/leakage/$$corner.txt; \
+	done
 	bash -c 'source benches/report.sh; report_runs build/leakage "^leakage .*tolerance_code0_na="'
 
 # smallest vdd step that counts, outside CI; logs in build/supplystep
