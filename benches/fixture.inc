@@ -5,12 +5,14 @@
 .param vinj_level=0
 .param cinj_nominal=2.992f
 .param electron=1.602177e-19
-* trtol=1: the default of 7 lets a step run into a comparator edge. Newton then starts from the
-* last point with no predictor, and the kit's PSP model has no voltage limiting, so the iterates on
-* the light output nodes of the comparator and the counter's clock left the rails by tens of volts
-* and sometimes by millions. One overflow made the solution NaN, every shorter step restarted from
-* it, and the run stopped with "timestep too small" on whatever node was named last.
-.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1 noinit
+* chgtol=1e-15: the truncation-error control allows each charge an error of reltol times the larger
+* of the charge and chgtol. The charges of the comparator's output stage and of the counter's
+* flip-flop lie well under the default of 1e-14 C, so their edges never shortened a step. Steps then
+* ran into those edges, and Newton's iterates there left the rails, because the kit's PSP model has
+* no voltage limiting. An overflow made the solution NaN, every shorter step restarted from it, and
+* the run stopped with "timestep too small" on whatever node was named last. trtol=1 alone made
+* such stops rarer, and trtol=7 with chgtol=1e-15 still stopped a hits run.
+.option method=gear reltol=1e-4 gmin=1e-11 itl1=500 trtol=1 chgtol=1e-15 noinit
 
 * supply with its decoupling
 * The rail has 0.1 Ohm, as a decoupled on-chip grid would. Through 10 Ohm each comparator edge
@@ -56,3 +58,20 @@ rinj inj_s inj 100
 * with "timestep too small" (hits bench, 1 us supply ramp, ss, -20 C, res and cap bcs, 1.08 V).
 vff vddff vsup 0
 xcount count out vddff vddff vddff 0 sg13g2_dfrbpq_1
+
+* wiring of the flip-flop
+* The kit's netlist of the cell carries none. These are the wiring capacitances of each of its nets
+* in the kit's own layout of the cell, extracted as the drawn cells are (capacitance only), with
+* every coupling lumped to ground. Nets under 0.02 fF are left out.
+xw_ffclk out 0 cparasitic c=0.44f
+xw_ffq count 0 cparasitic c=0.58f
+xw_ffclkneg xcount.clkneg 0 cparasitic c=1.9f
+xw_ffclkpos xcount.clkpos 0 cparasitic c=2.2f
+xw_ffdb xcount.db 0 cparasitic c=2.9f
+xw_ffnet1 xcount.net1 0 cparasitic c=0.96f
+xw_ffnet2 xcount.net2 0 cparasitic c=0.94f
+xw_ffnet4 xcount.net4 0 cparasitic c=4.4f
+xw_ffnet5 xcount.net5 0 cparasitic c=1.6f
+xw_ffnet6 xcount.net6 0 cparasitic c=1.6f
+xw_ffnet9 xcount.net9 0 cparasitic c=0.95f
+xw_ffnet12 xcount.net12 0 cparasitic c=0.84f
