@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from .pulses import column, starts_high
-from .waves import MeasureError, count_in_windows, ngspice, read_wrdata, rising_edges, run, value_at, windows
+from .waves import (MeasureError, check_settings, circuit, count_in_windows, ngspice, read_wrdata, rising_edges,
+                    run, value_at, windows)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -223,12 +224,9 @@ def search(passes, top, start=None, resolution=RESOLUTION, ceiling=None):
 
 def simulate(folder, name, cards, control):
     """Run the leakage circuit with extra cards and a control section; the log's text."""
-    log = ngspice(folder, name, f"* leakage {name}\n"
-                                f".include {os.environ['SIGNOFF_HEADER']}\n"
-                                f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                                f".include {DECK}\n"
-                                f"{cards}{control}.end\n")
+    log = ngspice(folder, name, circuit(f"leakage {name}", f".include {DECK}\n{cards}{control}") + ".end\n")
     check_log(log, name)
+    check_settings(log)
     return log
 
 
@@ -258,7 +256,7 @@ def ended(waves, vdd):
 def tolerance(folder, code, ikrum, vdd):
     """Largest leakage in A at which the channel at this code still counts every hit once."""
     bits = " ".join(f"c{index}={bit}" for index, bit in enumerate(CODES[code]))
-    cards = f".param ikrum={ikrum:.6g}\n.param {bits}\n"
+    cards = f".param {bits}\n"
 
     # find the operating point with no leakage
     (folder / "operating_point.txt").unlink(missing_ok=True)
