@@ -217,14 +217,35 @@ Reset release of the counter's flip-flop
    100 ns, up to 2.4e14 V (and one stop) with 1 us, and none at all with the reset held off. The
    flip-flop only loads out, so its reset is now tied high like its D in every bench.
 
-Stops that remain
-   trtol=1 makes the stops rare but does not remove them. At commit 765e51d every run of
+Stops of the long runs
+   trtol=1 made the stops rare but did not remove them. At commit 765e51d every run of
    `make crossed` and every CI bench ran through, but `make rate` (commit f477767) stopped in one of
    its 16 runs (0.25 MHz, tt, 64 nA, at 743 us of a 300-hit stream) and `make leakage` in one of
-   its 8 (ss, -20 C, 16 nA, in a trial right after one in which the comparator fired several
-   times per hit). Both are long runs with hundreds of comparator edges. The light nodes of the
-   comparator's output stage and of the kit flip-flop stay the weak point. Both stops are listed in
-   signoff/pending.
+   its 8 (ss, -20 C, 16 nA, code 0, at 4.04 us of its trial at 1.25 nA, after a trial in which the
+   comparator fired several times per hit). Both stops came back from their own decks at commit
+   f12eab0.
+
+Charge tolerance too coarse for the light nodes
+   The nodes were light but not unreal. Every device of the extracted comparator and of the kit
+   flip-flop has its drain and source areas, and the comparator's nodes carry their extracted
+   wiring. At typical, out holds 3.9 fF (1.2 fF in the comparator and 2.75 fF of clock pin), outa
+   3.1 fF, outb 5.2 fF and the flip-flop's nets 0.7 fF to 7.4 fF. The kit's layout of the
+   flip-flop adds 0.8 fF to 4.4 fF of wiring to its larger nets, which the kit's netlist leaves
+   out and the fixture now carries. With that wiring the leakage deck that stopped still had 7 to
+   27 time points with excursions in each of 7 runs with the step limit varied from 17 ns to 23 ns
+   (5 to 33 without it, one stop in each set).
+
+   The cause was the step control. ngspice allows each charge a truncation error of reltol times
+   the larger of the charge and chgtol, 1e-14 C by default. The charges of these nodes, and of each
+   0.13 um device on them, lie well under 10 fC, so their edges never shortened a step, and steps
+   of up to 20 ns ran into them. With chgtol=1e-15 the same 7 runs had no excursion, and both
+   stopped decks ran to their end, the rate run with no excursion either. chgtol=2e-15 and 3e-15
+   still left up to 2 and 6 excursion points a run, and trtol=7 with chgtol=1e-15 stopped the hits
+   bench at ss, -20 C, 64 nA, 5.53 us into its supply ramp. The fixture therefore sets
+   chgtol=1e-15 and keeps trtol=1. This costs run time: the counting benches (inject, hits at both
+   settings, recovery and rate at the four corners) took 1868 s against 1202 s, with the same
+   passes and misses, and a trim sample at typical 74 s against 55 s. At commit ae3445d every one
+   of the 16 runs of `make rate` and the 8 of `make leakage` ran through.
 
 Wrong operating points in the trim search
    With source stepping in place of gmin stepping, some operating points put amp_out 25 mV below
@@ -235,6 +256,17 @@ Trim bench too slow
    Eleven bisection steps with a reset after each took 70 s to 80 s a sample. The level is now
    altered on its source (no reset), the bracket is 0 V to 0.2 V in 8 steps (15 e-), and the
    strobe comes 50 ns after the operating point, about 25 s a sample at typical.
+
+Leakage bench too slow
+   A bisection from 0 to half the Krummenacher current in 0.125 nA steps ran 7 trials of 17 us at
+   each code, and a trial far above the tolerance, with the comparator firing many times per hit,
+   took up to five times as long as one that passed. The four runs of the CI rows (typical and
+   ss, 70 C, at 16 nA and 64 nA) took 1123 core-seconds on a shared machine (commit f12eab0). The
+   search now sweeps the leakage at DC first, takes the level at which out rests high as the top
+   of the bracket, tries first the level where amp_out lies 1.5 mV under bl, and steps in 0.25 nA.
+   A trial ends as soon as it has failed, at a second pulse in a hit window or at out high in an
+   empty window. The same four runs took 305 core-seconds with the figures unchanged to within
+   0.125 nA (commit ae3445d, with chgtol=1e-15).
 
 Inverted comparator counted as correct
    A planted netlist slip that swaps the comparator inputs was not caught: the comparator then
