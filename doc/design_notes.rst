@@ -231,9 +231,9 @@ Charge tolerance too coarse for the light nodes
    wiring. At typical, out holds 3.9 fF (1.2 fF in the comparator and 2.75 fF of clock pin), outa
    3.1 fF, outb 5.2 fF and the flip-flop's nets 0.7 fF to 7.4 fF. The kit's layout of the
    flip-flop adds 0.8 fF to 4.4 fF of wiring to its larger nets, which the kit's netlist leaves
-   out and the fixture now carries. With that wiring the leakage deck that stopped still had 7 to
-   27 time points with excursions in each of 7 runs with the step limit varied from 17 ns to 23 ns
-   (5 to 33 without it, one stop in each set).
+   out and the fixture now carries. With that wiring the leakage deck that stopped still had 16 to
+   31 time points with excursions in each of 7 runs with the step limit varied from 17 ns to 23 ns,
+   the largest from 21 V to 406 V (5 to 33 without it, where one run stopped).
 
    The cause was the step control. ngspice allows each charge a truncation error of reltol times
    the larger of the charge and chgtol, 1e-14 C by default. The charges of these nodes, and of each
