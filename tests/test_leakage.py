@@ -194,3 +194,22 @@ def test_operating_point_far_from_vref_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(leakage, "simulate", simulate)
     with pytest.raises(MeasureError, match="no true operating point"):
         leakage.tolerance(tmp_path, 8, 16e-9, 1.2)
+
+
+def test_failed_sweep_leaves_the_whole_range(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def simulate(folder, name, cards, control):
+        calls.append(name)
+        if name.endswith("operating_point"):
+            (folder / "operating_point.txt").write_text("vdd = 1.2\n")
+            return "offset_mv = 2.0e-01\n"
+        if name.endswith("sweep"):
+            raise MeasureError("code8_sweep: ngspice: Error: no convergence")
+        raise MeasureError("no trial in this test")
+
+    monkeypatch.setattr(leakage, "simulate", simulate)
+    with pytest.raises(MeasureError, match="no trial"):
+        leakage.tolerance(tmp_path, 8, 16e-9, 1.2)
+    assert calls == ["code8_operating_point", "code8_sweep", "code8_trial0"]
+    assert "bracket is the whole range" in capsys.readouterr().out

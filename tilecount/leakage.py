@@ -275,16 +275,17 @@ def tolerance(folder, code, ikrum, vdd):
     try:
         simulate(folder, name, cards, SWEEP.format(high=f"{ceiling:.6g}", step=f"{ceiling / SWEEP_POINTS:.6g}", name=name))
         top, first = firing(read_wrdata(folder / f"{name}.txt"), vdd)
+        if top is None:
+            print(f"code {code}: out stays low up to {ceiling * 1e9:g} nA at DC")
+        else:
+            print(f"code {code}: out rests high from {top * 1e9:.3f} nA at DC")
     except MeasureError as error:
         print(f"note: code {code}: no DC sweep ({error}), so the bracket is the whole range")
         top, first = None, None
-    if top is None:
-        print(f"code {code}: out stays low up to {ceiling * 1e9:g} nA at DC")
-        top = ceiling
-    else:
-        print(f"code {code}: out rests high from {top * 1e9:.3f} nA at DC")
 
     # search the trials from just under that level
+    if top is None:
+        top = ceiling
     trials = []
 
     def passes(level):
