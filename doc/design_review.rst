@@ -10,7 +10,10 @@ crossings of the specification's ranges, and RV1 to RV5 from a reading of the pl
 revision, which makes the baseline from a replica of the input device. Findings S1 to S9 come from
 runs of the second landing under the conditions of its use (streams of hits, leakage, setting
 changes, passives crossings, injection-level steps), and RW1 to RW5 from a reading of the plan's
-second revision, which adds the high-rate setting.
+second revision, which adds the high-rate setting. Findings T1 to T4 come from runs and a reading
+of the third landing (rate, leakage, switching and injection-level benches), and V1, V5 and V9
+from a reading of the plan's third revision; the other findings of those two reviews belong to the
+faster amplifier and the high-rate mode, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +322,55 @@ second revision, which adds the high-rate setting.
      - The rate bench prints the median of amp_out - vref before each hit at the high-rate
        setting; no filter hold was built.
      - row rate_baseline_high_rate (CI run of 765e51d)
+   * - T1
+     - The CI run of 765e51d took 42 minutes on 8 cores, about 289 core-minutes, 79% of them trim
+       and pixels samples, and 151 minutes pinned to two cores, past the 120 minutes that CI
+       gives a run.
+     - blocks every landing on a two-core machine
+     - Thresholds come from one circuit loaded into ngspice as a library, with each code's
+       operating point held as a nodeset and strobes that stop at the first edge of out; the
+       model's block runs and fit, the noisy bench and the leakage bisection were made shorter.
+       `.ci/run` prints its wall time, the core-minutes of each configuration and the five
+       longest benches.
+     - PINNED_RUN
+   * - T2
+     - The trim, model and pixels commands included the fixture after signoff's header, so the
+       fixture's ikrum of 16 nA overrode a row's 64 nA.
+     - a row that measures the wrong setting
+     - Every command deck repeats the header's parameters after its body, prints the value each
+       took and fails when one differs from the row. A test composes a deck with the fixture last,
+       which must fail, and checks that every key of every row's at is a parameter its bench uses.
+     - tests/test_settings.py; row trim_range_high_rate at the four corners (PINNED_RUN)
+   * - T3
+     - `make rate` stopped in one of 16 runs and the leakage bisection at ss, -20 C with "timestep
+       too small", from NaNs of Newton's iterates on nodes of the comparator's output stage and
+       the counter's flip-flop.
+     - a recorded figure that cannot be made
+     - LONG_RUNS_FIX
+     - LONG_RUNS_COVER
+   * - T4
+     - tests/cases held about 1 MB of generated wave text.
+     - housekeeping
+     - The tests write the pulse, switching and leakage waves into a temporary folder at run time
+       from the same generators.
+     - pytest (tests/conftest.py, tests/test_leakage.py)
+   * - V1
+     - With every sample at the old 30 s limit, the trim and pixels samples alone would take 140
+       core-minutes and the whole run about 199.
+     - blocks every landing on a two-core machine
+     - The plan's CI budget gives out 150 core-minutes by rows: a trim sample at most 20 s for
+       both settings, a pixels sample 25 s, 40 core-minutes for the other channel benches.
+     - PINNED_RUN
+   * - V5
+     - A fixture default for a second setting key would override a row's at, as ikrum's did.
+     - a row that measures the wrong setting
+     - The check of T2 compares every parameter of the header, whatever its name, with what the
+       deck ran.
+     - tests/test_settings.py
+   * - V9
+     - One bench per sample cannot print both trim.target_code and pixels.*, so each sample keeps
+       two benches, about 60 core-minutes against 47 in the first budget.
+     - costs the budget's margin
+     - The trim and pixels benches have their own lines (20 s and 25 s a sample); the trim bench
+       runs each setting as its own row.
+     - PINNED_RUN
