@@ -155,7 +155,7 @@ ikrum. The benches feed vdd through 0.1 Ohm with 10 pF of decoupling. After the 
 allow 50 us before the first hit. The Krummenacher feedback charges `in` at ikrum/2 or less and
 C_F must settle, and the hits bench fails unless amp_out is within 1 mV of vref at its first hit.
 
-The channel draws 21.1 uW at typical (hits bench, CI run of 765e51d).
+The channel draws 21.1 uW at typical (hits bench, CI run of dc594ee).
 
 The detector node is held by the detector capacitance while the input device's source follows
 vdd, so a fast upward step of vdd acts as a charge. A step of about 0.9 mV with a 1 ns edge gives a
@@ -169,8 +169,8 @@ Trimming
 
 The threshold of a pixel is the charge at which amp_out crosses bl. It rises with the code by
 one trim step of 1.34 mV to 1.43 mV at bl, 126 e- to 137 e- of injected charge. Untrimmed, at
-code 8, thresholds spread by 158 e- to 200 e- rms over the corners (pixels bench, CI run of
-765e51d). The search sets each pixel to the code whose threshold lies nearest 1500 e-.
+code 8, thresholds spread by 158 e- to 199 e- rms over the corners (pixels bench, CI run of
+dc594ee). The search sets each pixel to the code whose threshold lies nearest 1500 e-.
 
 To trim a pixel, set vinj to 1500 e- plus half a trim step of nominal Cinj, q (1500 + 65) / Cinj
 = 83.8 mV at typical (the pixels bench takes the step of the corner's model, 131 e- at typical),
@@ -311,8 +311,8 @@ and the rows of the high-rate setting set it to 64 nA.
        (tilecount/switching.py)
    * - leakage
      - command (tilecount/leakage.py): the largest DC detector leakage at which four 3500 e- hits
-       are counted once each and four empty windows stay empty, by bisection to 0.125 nA, at codes
-       8 and 0
+       are counted once each and four empty windows stay empty, to 0.25 nA from the leakage at
+       which out rests high at DC, at codes 8 and 0
    * - vinj
      - vinj steps down from 0.35 V to 0 V in 1 ns at 3 us, with inj high from 1 us to 6 us or low
    * - model
@@ -348,16 +348,18 @@ Results
 -------
 
 Every figure below names its run. The rows table is written by doc/results.py from the
-values of the CI run of 765e51d (`.ci/run` in a fresh clone, 42 minutes on 8 cores), in which the four drawn
-cells are simulated from their extracted layouts (capacitance only) and bias_bank,
-inject_switch and the counter flip-flop from their netlists. "Schematic" figures come from
+values of the CI run of dc594ee (`taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME,
+68 minutes on two cores), in which the four drawn cells are simulated from their extracted layouts
+(capacitance only) and bias_bank, inject_switch and the counter flip-flop from their netlists. "Schematic" figures come from
 `make schematic` at commit 16db643, with every cell on its schematic. "Model" figures come from
 the Verilog-A model (model/tilecount.va), fitted at each corner to block runs of the same
 netlists. Tables that name the CI run of 77cc7eb come from the same circuits before the bench
-fixture set trtol=1 (doc/design_notes.rst). Where both runs hold a row, the ENC moved by
-less than 0.2 e-, the phase margin by less than 0.1 deg and the trim range by less than 0.03
-codes. The trimmed dispersion moved by up to 3 e- (46.8 e- to 43.8 e- at typical), because the
-offset fits of a few model pixels changed.
+fixture set trtol=1, and those that name the CI run of 765e51d before it set chgtol=1e-15 and
+gave the counter's flip-flop its wiring (doc/design_notes.rst). Between 765e51d and dc594ee the
+ENC and the phase margin did not move, the trim range moved by less than 0.04 codes, the trimmed
+dispersion by up to 2.1 e- (29.5 e- to 31.7 e- at ff, -20 C) and the model's errors by up to
+0.9 points, because the transistor thresholds now come from a search bracketed to 10 e- in place
+of 4 e- to 15 e- (doc/design_notes.rst).
 
 .. include:: results.rst
 
@@ -365,7 +367,8 @@ The counting, ENC, phase margin, trim and power rows run on the extracted analog
 rows compare the fitted model with the extracted channel. The dispersion and search rows run on
 model pixels, each made from one mismatch sample of the extracted channel and searched by
 trim_search.sv in Icarus through ngspice's d_cosim. Their thresholds are in detector charge. In the
-CI run of 765e51d the search ended on the sweep's nearest code in all 80 pixels. The logic rows come from Icarus and the flow rows from the routed
+CI run of dc594ee the search ended on the sweep's nearest code in 79 of the 80 pixels, and one
+code away in one (ff, -20 C, sample 12, whose codes 6 and 7 lie 69.8 e- and 69.7 e- from 1500 e-). The logic rows come from Icarus and the flow rows from the routed
 layout of the search logic. The noisy rows are the project's own: ten hits 1 us apart with a seeded
 transient noise source in series with the detector, scaled to the .noise result.
 
@@ -502,23 +505,58 @@ loaded alone (slow 1.08 V 125 C, fast 1.32 V -40 C) and the parasitics of OpenRC
 for the platform hold one nominal RC corner, so both timing corners use the same wiring RC. The
 worst hold slack is the removal check of rst_n at the fast corner.
 
-Four planted faults are caught in that run and again in the CI run of 765e51d: two netlist slips in the channel (comparator
+Four planted faults are caught in that run and again in the CI run of dc594ee: two netlist slips in the channel (comparator
 inputs swapped, Krummenacher inputs swapped) by the injected hits at typical, a comparator whose
-inn sits on vth instead of bl by the model bench at code 15 (447.8% off at typical, because the
-block runs still show the DAC's steps), and a search that samples its synchroniser two clocks
-early by the logic bench. An open via in the csa drawing is caught by LVS.
+inn sits on vth instead of bl by the model bench at code 15 (409.7% to 456.5% off over the
+corners, because the block runs still show the DAC's steps), and a search that samples its
+synchroniser two clocks early by the logic bench. An open via in the csa drawing is caught by LVS.
 
-The CI run of 765e51d took 42 minutes on 8 cores, against the 30 minutes that CI aims at. Its
-channel sign-off alone took 38 minutes for about 289 core-minutes of runs, and the trim and
-pixels samples are 79% of them. A trim sample took 40 s to 48 s on average and 61 s at most
-against the plan's 30 s, a pixels sample 89 s to 116 s on average and 138 s at most against
-30 s, a noisy run 154 s to 163 s, a model run 66 s to 95 s, a leakage bisection 217 s to 272 s
-and a rate run 124 s to 179 s, read from the file times of each run folder. In the CI run of 77cc7eb a trim
-sample took 19 s to 33 s and a pixels sample 55 s to 85 s. On this machine, three trim runs of
-commit f2ac41f with two samples each, run side by side with the same runs of 765e51d, took 74 s
-against 81 s, so most of that growth comes from the machine and about a tenth from the changes
-since. The benches of the high-rate setting, rate, switching, leakage and vinj add about
-35 core-minutes. These overruns are listed in signoff/pending.
+The CI run of dc594ee, `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, ran
+as a two-core CI machine would and took 68 minutes of wall time, against the 100 minutes that a
+two-core machine allows it and the 120 minutes that CI gives a run. Its sign-off runs add up to
+131 core-minutes against the plan's 150, read by tilecount/runtime.py from the file times of each
+run folder, as `.ci/run` prints them at its end. The 8-core time was not measured in that run;
+at the 6.9 cores that the 8-core run of 765e51d kept busy, 131 core-minutes come to about
+19 minutes.
+
+.. list-table:: Core-minutes by line of the plan's CI budget (CI run of dc594ee, two cores)
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Budget
+     - Used
+   * - trim at the four corners, 16 nA and 64 nA (12.3 s and 13.2 s a run)
+     - 160
+     - 27
+     - 34.0
+   * - trim at ff, 70 C, both supplies (10.7 s a run)
+     - 40
+     - 10
+     - 7.1
+   * - pixels (24.1 s a sample, 33.6 s at most)
+     - 80
+     - 33
+     - 32.1
+   * - other channel benches (rate 11.0, hits 9.4, noisy 7.8, noise 5.8, leakage 5.4, the rest 7.4)
+     - 59
+     - 40
+     - 46.8
+   * - logic, flow and planted faults
+     - 6
+     - 7
+     - 8.7
+   * - the four drawn cells
+     - 17
+     - 
+     - 2.3
+
+The trim runs and the other channel benches are over their lines. A trim run loads the circuit
+twice (about 1.6 s), finds two operating points from nothing (about 1 s) and fires about ten
+strobes of 0.6 s each. The rate and hits benches grew by about half when the fixture set
+chgtol=1e-15, which every long run needs to finish. Both overruns are listed in signoff/pending.
+The run of 765e51d, before this work, took 42 minutes on 8 cores for 289 core-minutes, and 151
+minutes when pinned to two cores.
 
 .. list-table:: Schematic against extracted core (`make schematic` at commit 16db643 against the CI run of 77cc7eb)
    :header-rows: 1
@@ -584,7 +622,7 @@ Plots
 
 The plots are drawn by doc/plots.py (`make plots`) from the spec folder of the CI run of 765e51d
 and from `make deadtime` at commit 765e51d, which gives the dead time at both settings. The count
-ratio plot below is drawn by tilecount/rate_table.py in `make rate`.
+ratio plot below is drawn by tilecount/rate_table.py in `make rate` at commit dc594ee.
 
 .. image:: plots/pulse_shape.png
 .. image:: plots/threshold_code.png
@@ -615,13 +653,11 @@ charge (32300 e-) lies above that of the 300-hit streams (30500 e-), so it count
 
 At 1 MHz the channel counts 0.50 (typical) and 0.48 (ss, 70 C) of the 300-hit stream at the
 standard setting, and 0.78 and 0.73 at the high-rate setting, where the ideal counter counts 0.94
-(`make rate` at commit f477767). At typical and 64 nA the CI stream of 100 hits at 1 MHz gives
-0.768, below the project's row of 0.8 (open in signoff/pending). The median baseline before a hit
-lies 0.5 mV to 9 mV below vref at 64 nA. At 16 nA and 2 MHz the channel is busy most of the time, so
-the median before a hit is about 450 mV above vref, inside the return of an earlier hit, and is
-no baseline. One run,
-0.25 MHz at typical and 64 nA, stopped in ngspice with "timestep too small" at 743 us and is
-listed in signoff/pending.
+(`make rate` at commit dc594ee, where every one of its 16 runs ran to its end). At typical and
+64 nA the CI stream of 100 hits at 1 MHz gives 0.768, below the project's row of 0.8 (open in
+signoff/pending). The median baseline before a hit lies 0.5 mV to 9 mV below vref at 64 nA. At
+16 nA and 2 MHz the channel is busy most of the time, so the median before a hit is about 450 mV
+above vref, inside the return of an earlier hit, and is no baseline.
 
 .. include:: recorded/rate.rst
 
@@ -634,17 +670,16 @@ The Krummenacher pair carries a DC leakage current at `in` as an imbalance, so a
 above vref by about 4.7 mV per nA at 16 nA and about 1.6 mV per nA at 64 nA. The threshold is set
 from vref, so leakage eats the margin of the threshold, most of all in a pixel trimmed to a low
 code. The table gives the largest leakage (electrons into `in`, as a sensor's reverse current
-gives) at which four 3500 e- hits still count once each and four empty windows stay empty,
-found by bisection to 0.125 nA.
+gives) at which four 3500 e- hits still count once each and four empty windows stay empty, to
+0.25 nA. The search takes the leakage at which out rests high at DC as the top of its bracket and
+steps down from 1.5 mV under it.
 
-At code 8 the channel tolerates 2.5 nA to 3.6 nA at 16 nA and 7.0 nA to 9.75 nA at 64 nA, short
+At code 8 the channel tolerates 2.5 nA to 3.5 nA at 16 nA and 7.0 nA to 9.75 nA at 64 nA, short
 of the project's stretch targets of 4 nA and 12 nA. A pixel trimmed to code 0 tolerates only
-0.6 nA to 0.75 nA at 16 nA. Beyond its tolerance the channel either stops counting or fires
+0.5 nA to 1 nA at 16 nA. Beyond its tolerance the channel either stops counting or fires
 several times per hit and in empty windows. At ff, -20 C, code 0 and 64 nA it gives two pulses
 per hit even with no leakage, because the amplifier rings at the high-rate setting, where its
-phase margin is 28 deg. The run at ss, -20 C and 16 nA stopped in ngspice ("timestep too small")
-in its trial at 1.25 nA and code 0, right after a trial at 1.5 nA in which the comparator fired
-several times per hit, so its cells read "run stopped". It is listed in signoff/pending.
+phase margin is 28 deg. Every run of `make leakage` at commit dc594ee ran to its end.
 
 .. include:: recorded/leakage.rst
 
@@ -699,15 +734,17 @@ The following are not met, or not measured, and stay listed in signoff/pending.
 - The ENC stretch of 150 e- rms is missed at every corner (172 e- to 202 e-). The Krummenacher
   feedback and the amplifier give most of the noise (noise groups above). The Krummenacher
   share, about sqrt(1.5 n k T Cf), does not fall with ikrum.
-- The dispersion stretch of 35 e- rms is met only at ff, -20 C (29.5 e- to 43.8 e-). The trim
-  step of 126 e- to 137 e- alone gives about 38 e- rms of quantisation.
-- The leakage tolerance at code 8 is 2.5 nA to 3.6 nA at 16 nA and 7.0 nA to 9.75 nA at 64 nA,
+- The dispersion stretch of 35 e- rms is met only at ff, -20 C (31.7 e- to 43.2 e-, CI run of
+  dc594ee). The trim step of 126 e- to 137 e- alone gives about 38 e- rms of quantisation.
+- The leakage tolerance at code 8 is 2.5 nA to 3.5 nA at 16 nA and 7.0 nA to 9.75 nA at 64 nA,
   against the stretch targets of 4 nA and 12 nA. A pixel trimmed to code 0 tolerates less than
   about 1 nA at 16 nA.
 - The least saturation margin over the crossings is 15.7 mV at ff, 70 C with res and cap wcs,
   against the project's own stretch of 50 mV.
-- CI took 42 minutes against its aim of 30 minutes, and the trim, noisy and pixels benches take
-  longer than the plan's per-run budget.
+- CI fits a two-core machine (68 minutes, 131 core-minutes against 150), but the trim runs use
+  34 core-minutes against their line of 27 (12.3 s and 13.2 s a run at the two settings against
+  20 s for both) and the other channel benches 46.8 against 40. The 8-core time of that run was
+  not measured.
 - bias_bank and inject_switch are not drawn, so every channel figure has them on their
   schematics, and Cinj has had no DRC.
 - The flow times the search logic with one nominal wiring RC at both corners. The two clock-domain

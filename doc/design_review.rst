@@ -332,7 +332,8 @@ faster amplifier and the high-rate mode, which are not built yet.
        model's block runs and fit, the noisy bench and the leakage bisection were made shorter.
        `.ci/run` prints its wall time, the core-minutes of each configuration and the five
        longest benches.
-     - PINNED_RUN
+     - `.ci/run` pinned to two cores, CI run of dc594ee: 68 minutes, 131 core-minutes; the trim and
+       other-bench lines of the budget are over and listed in signoff/pending
    * - T2
      - The trim, model and pixels commands included the fixture after signoff's header, so the
        fixture's ikrum of 16 nA overrode a row's 64 nA.
@@ -340,14 +341,17 @@ faster amplifier and the high-rate mode, which are not built yet.
      - Every command deck repeats the header's parameters after its body, prints the value each
        took and fails when one differs from the row. A test composes a deck with the fixture last,
        which must fail, and checks that every key of every row's at is a parameter its bench uses.
-     - tests/test_settings.py; row trim_range_high_rate at the four corners (PINNED_RUN)
+     - tests/test_settings.py; row trim_range_high_rate at the four corners (CI run of dc594ee,
+       1.4 to 10.8)
    * - T3
      - `make rate` stopped in one of 16 runs and the leakage bisection at ss, -20 C with "timestep
        too small", from NaNs of Newton's iterates on nodes of the comparator's output stage and
        the counter's flip-flop.
      - a recorded figure that cannot be made
-     - LONG_RUNS_FIX
-     - LONG_RUNS_COVER
+     - ngspice let each charge err by reltol times the larger of the charge and chgtol, 10 fC by
+       default, so the few femtocoulombs of those nodes never shortened a step. The fixture sets
+       chgtol=1e-15 and gives the kit flip-flop the wiring of the kit's layout of the cell.
+     - `make rate` (16 runs) and `make leakage` (8 runs) at commit dc594ee, every run to its end
    * - T4
      - tests/cases held about 1 MB of generated wave text.
      - housekeeping
@@ -360,7 +364,8 @@ faster amplifier and the high-rate mode, which are not built yet.
      - blocks every landing on a two-core machine
      - The plan's CI budget gives out 150 core-minutes by rows: a trim sample at most 20 s for
        both settings, a pixels sample 25 s, 40 core-minutes for the other channel benches.
-     - PINNED_RUN
+     - CI run of dc594ee pinned to two cores (131 core-minutes; the lines over budget are listed
+       in signoff/pending)
    * - V5
      - A fixture default for a second setting key would override a row's at, as ikrum's did.
      - a row that measures the wrong setting
@@ -373,4 +378,5 @@ faster amplifier and the high-rate mode, which are not built yet.
      - costs the budget's margin
      - The trim and pixels benches have their own lines (20 s and 25 s a sample); the trim bench
        runs each setting as its own row.
-     - PINNED_RUN
+     - CI run of dc594ee: trim 12.3 s and 13.2 s a run at the two settings (over the 20 s of a
+       sample, listed), pixels 24.1 s a sample

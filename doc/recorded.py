@@ -4,6 +4,7 @@ Writes one table each into doc/recorded/ from the run folders of make crossed, m
 make leakage, make supplystep and make rate:
 
     python3 doc/recorded.py --commit abc1234
+    python3 doc/recorded.py --commit abc1234 --only leakage rate
 """
 
 import argparse
@@ -170,9 +171,14 @@ def main():
     parser.add_argument("--commit", required=True, help="the commit that the runs were made on")
     parser.add_argument("--rate-commit", help="the commit of make rate, when it differs")
     parser.add_argument("--out", type=Path, default=Path("doc/recorded"))
+    parser.add_argument("--only", nargs="+", metavar="TABLE", help="write only these tables")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     tables = {"crossings": crossings, "deadtime": dead_times, "leakage": leakage, "supplystep": supply_steps, "rate": rates}
+    unknown = set(args.only or ()) - set(tables)
+    if unknown:
+        sys.exit(f"recorded tables failed: no table named {', '.join(sorted(unknown))}")
+    tables = {name: make for name, make in tables.items() if not args.only or name in args.only}
     try:
         texts = {name: make(args.rate_commit if name == "rate" and args.rate_commit else args.commit)
                  for name, make in tables.items()}

@@ -35,7 +35,8 @@ MAX_ELECTRONS = 0.35 * ELECTRONS_PER_VOLT
 OPTIONS = ".option reltol=1e-3 trtol=7\n"
 
 # The first operating points give direct Newton 100 iterations and then step the sources, which
-# takes about a third of the time of gmin stepping and finds the true point of the Krummenacher loop.
+# takes about a third of the time of gmin stepping. Source stepping can also settle on a false point
+# of the Krummenacher loop, so a point with amp_out far from vref is found again by gmin stepping.
 START_OPTIONS = ".option itl1=100 gminsteps=-1\n"
 
 # step of the DC sweep of a code bit's high level
@@ -73,10 +74,10 @@ def nodeset(voltages):
 class Channel:
     """The channel of the run's corner and sample in ngspice, held at one of a few trim codes.
 
-    Every analysis starts from an operating point given as a nodeset, because gmin stepping from
-    nothing can land on false points of the Krummenacher loop and takes long. The circuit is built
-    with every code bit set and reaches a code by driving the bits' high levels (vcode0 to vcode3)
-    to 0 V or -vdd. A first build finds each code's operating point by source stepping, and a
+    Every analysis starts from an operating point given as a nodeset, because an operating point
+    found from nothing takes long and can land on a false point of the Krummenacher loop. The
+    circuit is built with every code bit set and reaches a code by driving the bits' high levels
+    (vcode0 to vcode3) to 0 V or -vdd. A first build finds each code's operating point by source stepping, and a
     second build holds them all as nodesets, of which one parameter picks the code's.
     """
 

@@ -31,8 +31,8 @@ The block diagram shows the six leaf cells of the channel and the search logic.
 
 ## Results
 
-The figures below come from the CI run of commit 765e51d (`.ci/run` in a fresh clone, 42 minutes
-on 8 cores), over the four locked corners (tt 27 C 1.20 V, ss 70 C 1.08 V, ss -20 C 1.08 V,
+The figures below come from the CI run of commit dc594ee (`taskset -c 0,1 bash .ci/run` in a fresh
+clone with an empty HOME, 68 minutes on two cores and 131 core-minutes), over the four locked corners (tt 27 C 1.20 V, ss 70 C 1.08 V, ss -20 C 1.08 V,
 ff -20 C 1.32 V), with the analog core simulated from its extracted layout. That run ends in
 `SIGNOFF PASS` for each drawn cell and in `SIGNOFF OPEN` for the channel: every row of the
 specification is met, and the rows that stay open are the project's own rows of the high-rate
@@ -44,12 +44,13 @@ setting, listed in signoff/pending.
 | own pulse of a 3500 e- hit 1 us after 27800 e- (16 nA) | 1 | 1 at every corner |
 | ENC, estimate from .noise (16 nA) | at most 250 e- (stretch 150 e-) | 172 e- to 202 e- |
 | phase margin of the amplifier loop (16 nA) | at least 60 deg | 62.4 deg to 74.8 deg |
-| trim range, mean +/- 3 sigma of the target code, 20 samples | 0 to 15 | 3.3 to 12.3 (3.1 to 12.5 at ff 70 C) |
+| trim range, mean +/- 3 sigma of the target code, 20 samples (16 nA) | 0 to 15 | 3.3 to 12.3 (3.1 to 12.5 at ff 70 C) |
 | power at typical | at most 40 uW | 21.1 uW |
-| model against transistors, codes 0 and 15 | at most 10% | 1.2% to 5.3% |
-| threshold dispersion after trim, 20 model pixels | at most 60 e- (stretch 35 e-) | 29.5 e- to 43.8 e- (untrimmed 158 e- to 200 e-) |
-| search against the 16-code sweep | at most 1 LSB | 0 LSB in all 80 pixels |
+| model against transistors, codes 0 and 15 | at most 10% | 1.9% to 4.6% |
+| threshold dispersion after trim, 20 model pixels | at most 60 e- (stretch 35 e-) | 31.7 e- to 43.2 e- (untrimmed 158 e- to 199 e-) |
+| search against the 16-code sweep | at most 1 LSB | 0 LSB in 79 pixels, 1 LSB in one (a tie within 0.1 e-) |
 | search logic: bench failures, reset unknowns, setup and hold slack, route violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 78.3 ns, 0.131 ns, 0 |
+| trim range, 20 samples (64 nA) | 0 to 15 | 1.4 to 10.8 |
 | 3500 e- hits counted once, empty-window pulses (64 nA) | 10 of 10, 0 | 10, 0 at every corner |
 | own pulse of a 3500 e- hit 300 ns after 27800 e- (64 nA) | 1 | 1, missed at ss 70 C (open) |
 | ENC (64 nA) | at most 250 e- | 243 e- to 262 e- (open) |
@@ -58,6 +59,7 @@ setting, listed in signoff/pending.
 | settling after ikrum steps up, down | at most 20 us, no pulse | 9.1 us to 12.6 us; 16.9 us to 27.3 us (open at tt and ss 70 C); no pulse |
 | leakage tolerance at code 8, tt and ss 70 C (stretch) | 4 nA (16 nA), 12 nA (64 nA) | 2.5 nA to 3.0 nA, 7.0 nA to 7.5 nA |
 | pulses from a 0.35 V downward vinj step while inj is high | 0 | 0 at every corner |
+| CI on two cores: wall time, core-minutes | at most 100 min, 150 | 68 min, 131 |
 
 
 The datasheet, doc/datasheet.rst, gives every row at every corner, the ports, how to bias, trim
@@ -65,12 +67,13 @@ and switch the channel, and the runs outside CI, each figure with the run that m
 
 ## Getting started
 
-The project needs the machine's xschem, ngspice 45 with the kit's OSDI models, Magic, KLayout,
-OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (FLOW_HOME, default
-/opt/orfs/flow), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy,
-scipy and pytest, and the `signoff` command, which is the project's sign-off tool. `signoff run`
-ends in one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the list of open items, signoff/pending.
+The project needs the machine's xschem, ngspice 45 with the kit's OSDI models and ngspice's shared
+library (libngspice.so.0, which the threshold searches drive), Magic, KLayout, OpenVAF, Icarus
+Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (FLOW_HOME, default /opt/orfs/flow), the IHP
+SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with numpy, scipy and pytest, and the
+`signoff` command, which is the project's sign-off tool. `signoff run` ends in one verdict line, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list
+of open items, signoff/pending.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -113,7 +116,7 @@ items of signoff/pending at its end. Other targets:
 | rtl/ | the search logic, trim_search.sv |
 | flow/ | the OpenROAD-flow-scripts configuration, constraints and timing script of the search logic |
 | benches/ | channel benches, block benches (blocks/), model block runs (model/), pixel and d_cosim decks (pixels/) |
-| tilecount/ | measurement scripts and command benches (pulses, noise groups, trim search, model, pixels, logic, flow, rate, switching, leakage) |
+| tilecount/ | measurement scripts and command benches (pulses, noise groups, trim search, model, pixels, logic, flow, rate, switching, leakage), the injected-threshold search on ngspice's shared library (channel.py, spice.py) and the CI time report (runtime.py) |
 | tests/ | pytest tests, the Icarus benches of the search logic (logic/), test inputs (cases/, with the seeded hit stream and its generator) and planted faults (faults/) |
 | doc/ | the datasheet, its plot and table scripts and plots, the design notes and the design review |
 
