@@ -268,7 +268,10 @@ Trim and pixels samples three to four times over their time
    a bisection to 10 e- starts from an estimate made from the DC margin of bl over amp_out and
    the peak gain of the first strobe. A threshold takes 3 to 9 strobes of about 0.5 s. The
    strobes use ngspice's default reltol and trtol, which give the same threshold as the
-   fixture's within 0.3 e- (sample 1 at typical).
+   fixture's within 0.3 e- (sample 1 at typical). With trtol=7 a strobe sometimes stops at an
+   edge, as the fixture's notes below describe, and is rerun with 1 ns steps: 4 of about 3600
+   strobes in the CI run of dc594ee, each of which then finished. A strobe whose reruns all stop
+   fails its run.
 
 Thresholds that followed the history of the run
    After a DC sweep that tripped the comparator, later strobes in the same circuit fired 4 e- to

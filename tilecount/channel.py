@@ -31,7 +31,8 @@ MAX_ELECTRONS = 0.35 * ELECTRONS_PER_VOLT
 
 # The threshold runs take ngspice's default reltol and trtol in place of the fixture's tighter ones,
 # which halves their time; both give the same thresholds within 0.3 e- (sample 1 at typical, 581.6 e-
-# and 581.8 e- at code 0).
+# and 581.8 e- at code 0). With trtol=7 a strobe now and then stops with "timestep too small" at an
+# edge, and fires() reruns it with finer steps (4 of about 3600 strobes in the CI run of dc594ee).
 OPTIONS = ".option reltol=1e-3 trtol=7\n"
 
 # The first operating points give direct Newton 100 iterations and then step the sources, which
